@@ -1,0 +1,16 @@
+sbgr start from en on a settled supply
+.include $ROOT/circuits/sbgr.spice
+.include $ROOT/benches/fixture.inc
+.param edge_start=5u edge_time=100n
+vsup vs 0 {vdd}
+ven enp 0 pwl(0 0 {edge_start} 0 {edge_start+edge_time} {vdd})
+vstart tstart 0 {edge_start}
+.control
+set num_threads=1
+save v(vref) v(tstart)
+tran 20n 100u
+wrdata startup.dat v(vref)
+let t0 = v(tstart)[0]
+echo $&t0 > startup.t0
+.endc
+.end

@@ -1,0 +1,20 @@
+sbgr operating point after a 10 us supply ramp
+.include $ROOT/circuits/sbgr.spice
+.include $ROOT/benches/fixture.inc
+vsup vs 0 pwl(0 0 1u 0 11u {vdd})
+een enp 0 vdd 0 1
+.option method=gear reltol=1e-4
+.control
+set num_threads=1
+save all
+tran 50n 200u
+let last = length(time)-1
+let vref_v = v(vref)[last]
+let ibias_ua = i(vmirror)[last]*1e6
+echo "vref_v = $&vref_v"
+echo "ibias_ua = $&ibias_ua"
+linearize i(vsup)
+wrdata iq.dat i(vsup)
+echo 150e-6 200e-6 > iq.window
+.endc
+.end

@@ -1,0 +1,19 @@
+sbgr start-up from a 10 us supply ramp
+.include $ROOT/circuits/sbgr.spice
+.include $ROOT/benches/fixture.inc
+.param ramp_start=2u ramp_time=10u
+
+* start where the ramp's own definition crosses 1.08 v, carried into the control block as a node
+vstart tstart 0 {ramp_start+ramp_time*min(1, 1.08/vdd)}
+vsup vs 0 pwl(0 0 {ramp_start} 0 {ramp_start+ramp_time} {vdd})
+een enp 0 vdd 0 1
+.option method=gear reltol=1e-4
+.control
+set num_threads=1
+save v(vref) v(tstart)
+tran 20n 150u
+wrdata startup.dat v(vref)
+let t0 = v(tstart)[0]
+echo $&t0 > startup.t0
+.endc
+.end

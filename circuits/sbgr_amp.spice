@@ -1,0 +1,38 @@
+.subckt sbgr_amp vdd vss en holdb ta tb pbias gate
+
+* bias from the core current
+xmpb1 nbias pbias vdd vdd sg13_lv_pmos w=1.2u l=12u       ; 0.2 ua, a fifth of the core branch
+xmnb nbias nbias vss vss sg13_lv_nmos w=1.5u l=60u        ; sink reference, same density as the sinks
+xmpb2 ncas pbias vdd vdd sg13_lv_pmos w=0.6u l=12u        ; 0.1 ua for the cascode bias
+xmnc ncas ncas ncasx vss sg13_lv_nmos w=1u l=4u           ; cascode gate one vgs above the stack
+xmnct ncasx ncas vss vss sg13_lv_nmos w=0.3u l=40u          ; triode, sets the sinks' drain voltage
+
+* input pair in its own well
+xmtail tail pbias vdd vdd sg13_lv_pmos w=3u l=12u          ; 0.5 ua tail
+xmi1 f1 ta tail tail sg13_lv_pmos w=32u l=4u              ; weak inversion, 128 um2 for offset
+xmi2 f2 tb tail tail sg13_lv_pmos w=32u l=4u
+
+* folding sinks and cascodes
+xmn1 f1 nbias vss vss sg13_lv_nmos w=3u l=60u             ; 0.4 ua, low gm/i and 180 um2 for offset
+xmn2 f2 nbias vss vss sg13_lv_nmos w=3u l=60u
+xmc1 d1 ncas f1 vss sg13_lv_nmos w=4u l=2u
+xmc2 o1 ncas f2 vss sg13_lv_nmos w=4u l=2u
+
+* mirror load
+xml1 d1 d1 vdd vdd sg13_lv_pmos w=1.5u l=10u              ; 0.15 ua a side
+xml2 o1 d1 vdd vdd sg13_lv_pmos w=1.5u l=10u
+
+* output stage
+xmo gate o1 vdd vdd sg13_lv_pmos w=20u l=2u               ; weak inversion, gm well above the self-bias feedback
+xmno gate nbias vss vss sg13_lv_nmos w=3.75u l=60u        ; 0.5 ua sink
+
+* miller compensation between two nodes that both follow vdd
+xcc o1 cz cap_cmim w=50u l=50u
+xrz cz gate vss rhigh w=1u l=85u             ; lhp zero near 300 khz lifts the phase at crossing
+
+* power-down and start-up hold
+xmen1 o1 en vdd vdd sg13_lv_pmos w=0.5u l=0.5u
+xmen2 gate en vdd vdd sg13_lv_pmos w=0.5u l=0.5u
+xmhold o1 holdb vdd vdd sg13_lv_pmos w=0.5u l=0.5u
+
+.ends sbgr_amp

@@ -1,0 +1,561 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+
+
+def run(name, folder):
+    environment = {**os.environ, "SIGNOFF_DIR": str(folder)}
+    return subprocess.run(
+        [sys.executable, "-m", "measure", name], cwd=ROOT, env=environment,
+        capture_output=True, text=True, timeout=60)
+
+
+def figures(name, folder):
+    result = run(name, folder)
+    assert result.returncode == 0, result.stderr
+    values = {}
+    for line in result.stdout.splitlines():
+        figure, value = line.split(" = ")
+        values[figure] = float(value)
+    return values
+
+
+def assert_refused(name, folder):
+    result = run(name, folder)
+    assert result.returncode != 0
+    assert result.stdout == ""
+
+
+def write_wrdata(path, scale, *vectors):
+    # the layout of ngspice 45: a scale column per vector, complex as real and imaginary
+    lines = []
+    for k, x in enumerate(scale):
+        fields = []
+        for vector in vectors:
+            if np.iscomplexobj(vector):
+                fields += [x, vector[k].real, vector[k].imag]
+            else:
+                fields += [x, vector[k]]
+        lines.append("".join(f"{field: .8e} " for field in fields))
+    path.write_text("\n".join(lines) + "\n")
+
+
+def ngspice(deck, folder):
+    result = subprocess.run(
+        ["ngspice", "-b", str(CASES / deck)], cwd=folder,
+        capture_output=True, text=True, timeout=300)
+    assert result.returncode == 0, result.stdout + result.stderr
+
+
+# startup
+
+def exponential_settling(folder, start, tau, t0):
+    time = np.linspace(0, t0 + 25 * tau, 4001)
+    step = np.exp(-np.clip(time - t0, 0, None) / tau)
+    write_wrdata(folder / "startup.dat", time, 0.6 + (start - 0.6) * step)
+    (folder / "startup.t0").write_text(f"{t0:G}\n")
+
+
+def test_startup_exponential_from_below(tmp_path):
+    exponential_settling(tmp_path, 0.0, 3e-6, 2e-6)
+    result = figures("startup", tmp_path)
+    assert result["time_us"] == pytest.approx(3 * np.log(100), rel=1e-3)
+    assert result["vref_v"] == pytest.approx(0.6, rel=1e-6)
+
+
+def test_startup_exponential_from_above(tmp_path):
+    exponential_settling(tmp_path, 1.8, 3e-6, 2e-6)
+    result = figures("startup", tmp_path)
+    assert result["time_us"] == pytest.approx(3 * np.log(200), rel=1e-3)
+
+
+def test_startup_last_entry_after_overshoot():
+    # 0.57 V at 6 us, 0.60 V at 7 us: the lower edge 0.594 V is crossed at 6.8 us
+    result = figures("startup", CASES / "startup_overshoot")
+    assert result["time_us"] == pytest.approx(5.8, abs=1e-6)
+    assert result["vref_v"] == pytest.approx(0.6, abs=1e-9)
+
+
+def test_startup_last_entry_after_undershoot():
+    # 0.66 V at 6 us, 0.60 V at 7 us: the upper edge 0.606 V is crossed at 6.9 us
+    result = figures("startup", CASES / "startup_undershoot")
+    assert result["time_us"] == pytest.approx(5.9, abs=1e-6)
+
+
+def test_startup_settled_before_t0_is_negative(tmp_path):
+    time = np.linspace(0, 100e-6, 2001)
+    write_wrdata(tmp_path / "startup.dat", time, 0.6 * (1 - np.exp(-time / 1e-6)))
+    (tmp_path / "startup.t0").write_text("2E-05\n")
+    result = figures("startup", tmp_path)
+    assert result["time_us"] == pytest.approx(np.log(100) - 20, abs=1e-3)
+
+
+def test_startup_rc_step_through_ngspice(tmp_path):
+    ngspice("startup_rc.sp", tmp_path)
+    result = figures("startup", tmp_path)
+    assert result["time_us"] == pytest.approx(10 * np.log(100), rel=1e-3)
+    assert result["vref_v"] == pytest.approx(0.6, rel=1e-4)
+
+
+def test_startup_keeps_the_later_of_repeated_time_points(tmp_path):
+    exponential_settling(tmp_path, 0.0, 3e-6, 2e-6)
+    plain = figures("startup", tmp_path)
+    lines = (tmp_path / "startup.dat").read_text().splitlines()
+    lines.insert(200, lines[199])
+    (tmp_path / "startup.dat").write_text("\n".join(lines) + "\n")
+    assert figures("startup", tmp_path) == plain
+
+
+def startup_time_falls(folder):
+    lines = (folder / "startup.dat").read_text().splitlines()
+    lines[200], lines[201] = lines[201], lines[200]
+    (folder / "startup.dat").write_text("\n".join(lines) + "\n")
+
+
+def test_startup_resting_at_zero_gives_no_time(tmp_path):
+    exponential_settling(tmp_path, 0.0, 3e-6, 2e-6)
+    time = np.linspace(0, 50e-6, 100)
+    write_wrdata(tmp_path / "startup.dat", time, 0.9e-3 * (1 - np.exp(-time / 3e-6)))
+    result = figures("startup", tmp_path)
+    assert set(result) == {"vref_v"}
+    assert result["vref_v"] == pytest.approx(0.9e-3, rel=1e-3)
+
+
+def startup_missing_data(folder):
+    (folder / "startup.dat").unlink()
+
+
+def startup_empty_data(folder):
+    (folder / "startup.dat").write_text("")
+
+
+def startup_garbled_data(folder):
+    lines = (folder / "startup.dat").read_text().splitlines()
+    lines[100] = lines[100].replace("e", "x")
+    (folder / "startup.dat").write_text("\n".join(lines) + "\n")
+
+
+def startup_not_finite(folder):
+    lines = (folder / "startup.dat").read_text().splitlines()
+    lines[100] = " 1.00000000e-06 nan "
+    (folder / "startup.dat").write_text("\n".join(lines) + "\n")
+
+
+def startup_two_vectors(folder):
+    time = np.linspace(0, 50e-6, 100)
+    write_wrdata(folder / "startup.dat", time, 0.6 * (1 - np.exp(-time / 3e-6)), time)
+
+
+def startup_missing_t0(folder):
+    (folder / "startup.t0").unlink()
+
+
+def startup_t0_two_numbers(folder):
+    (folder / "startup.t0").write_text("2E-06 3E-06\n")
+
+
+def startup_t0_outside(folder):
+    (folder / "startup.t0").write_text("1E-03\n")
+
+
+def startup_nine_samples(folder):
+    time = np.linspace(0, 50e-6, 9)
+    write_wrdata(folder / "startup.dat", time, 0.6 * (1 - np.exp(-time / 3e-6)))
+
+
+def startup_never_outside(folder):
+    time = np.linspace(0, 50e-6, 100)
+    write_wrdata(folder / "startup.dat", time, np.full(100, 0.6))
+
+
+@pytest.mark.parametrize("damage", [
+    startup_missing_data, startup_empty_data, startup_garbled_data, startup_not_finite,
+    startup_two_vectors, startup_missing_t0, startup_t0_two_numbers, startup_t0_outside,
+    startup_nine_samples, startup_never_outside, startup_time_falls,
+])
+def test_startup_refuses(tmp_path, damage):
+    exponential_settling(tmp_path, 0.0, 3e-6, 2e-6)
+    damage(tmp_path)
+    assert_refused("startup", tmp_path)
+
+
+# loop
+
+def two_pole(frequency, dc_gain, pole_1, pole_2):
+    s = 2j * np.pi * frequency
+    return dc_gain / ((1 + s / (2 * np.pi * pole_1)) * (1 + s / (2 * np.pi * pole_2)))
+
+
+def two_pole_margin(dc_gain, pole_1, pole_2):
+    # |T| = 1 is a quadratic in f squared
+    a = 1 / (pole_1 * pole_2) ** 2
+    b = 1 / pole_1 ** 2 + 1 / pole_2 ** 2
+    c = 1 - dc_gain ** 2
+    ugf = np.sqrt((-b + np.sqrt(b * b - 4 * a * c)) / (2 * a))
+    margin = 180 - np.degrees(np.arctan(ugf / pole_1) + np.arctan(ugf / pole_2))
+    return margin, ugf
+
+
+def write_loop(folder, frequency, t):
+    # a transconductance g = T (yo + yi) drives xo, loaded by yo on the
+    # amplifier side and by yi on the far side of the probe
+    s = 2j * np.pi * frequency
+    y_out = 1 / 20e3 + s * 10e-12
+    y_in = 1 / 50e3 + s * 6e-12
+    g = t * (y_out + y_in)
+
+    v_xi = y_out / (y_out + g + y_in)
+    write_wrdata(folder / "loop_v.dat", frequency, v_xi - 1, v_xi)
+
+    v_x = 1 / (g + y_out + y_in)
+    write_wrdata(folder / "loop_i.dat", frequency, -y_in * v_x)
+
+
+@pytest.mark.parametrize("pole_2", [0.8e6, 5e6])
+def test_loop_two_pole_margin(tmp_path, pole_2):
+    frequency = np.logspace(0, 9, 901)
+    write_loop(tmp_path, frequency, two_pole(frequency, 1000, 1e3, pole_2))
+    margin, ugf = two_pole_margin(1000, 1e3, pole_2)
+    result = figures("loop", tmp_path)
+    assert result["pm_deg"] == pytest.approx(margin, abs=0.05)
+    assert result["ugf_khz"] == pytest.approx(ugf / 1e3, rel=1e-3)
+    assert result["dc_gain_db"] == pytest.approx(60, abs=0.01)
+
+
+def test_loop_takes_first_crossing(tmp_path):
+    # a zero pair at 200 kHz lifts |T| above 1 again, and it falls through 1 a second time near 250 MHz
+    frequency = np.logspace(0, 9, 901)
+    s = 2j * np.pi * frequency
+    bump = (1 + s / (2 * np.pi * 200e3)) ** 2 / (1 + s / (2 * np.pi * 10e6)) ** 2
+    t = 100 / (1 + s / (2 * np.pi * 1e3)) * bump
+    write_loop(tmp_path, frequency, t)
+
+    fine = np.logspace(4, 5.5, 200001)
+    s_fine = 2j * np.pi * fine
+    t_fine = (100 / (1 + s_fine / (2 * np.pi * 1e3))
+              * (1 + s_fine / (2 * np.pi * 200e3)) ** 2 / (1 + s_fine / (2 * np.pi * 10e6)) ** 2)
+    k = np.flatnonzero(np.abs(t_fine) < 1)[0]
+    result = figures("loop", tmp_path)
+    assert result["ugf_khz"] == pytest.approx(fine[k] / 1e3, rel=1e-3)
+    assert result["pm_deg"] == pytest.approx(180 + np.degrees(np.angle(t_fine[k])), abs=0.05)
+
+
+def test_loop_two_stage_through_ngspice(tmp_path):
+    ngspice("loop_two_stage.sp", tmp_path)
+
+    # element values of the deck
+    r_load = 20e3 * 50e3 / (20e3 + 50e3)
+    dc_gain = 100e-6 * 1e6 * 1e-3 * r_load
+    pole_1 = 1 / (2 * np.pi * 1e6 * 160e-12)
+    pole_2 = 1 / (2 * np.pi * r_load * (10e-12 + 6e-12))
+    margin, ugf = two_pole_margin(dc_gain, pole_1, pole_2)
+    lowest = abs(two_pole(1.0, dc_gain, pole_1, pole_2))
+
+    result = figures("loop", tmp_path)
+    assert result["pm_deg"] == pytest.approx(margin, abs=0.5)
+    assert result["ugf_khz"] == pytest.approx(ugf / 1e3, rel=1e-2)
+    assert result["dc_gain_db"] == pytest.approx(20 * np.log10(lowest), abs=0.1)
+
+
+def loop_never_crosses(folder):
+    frequency = np.logspace(0, 4, 401)
+    write_loop(folder, frequency, two_pole(frequency, 1000, 1e3, 1e6))
+
+
+def loop_below_one(folder):
+    frequency = np.logspace(0, 9, 901)
+    write_loop(folder, frequency, two_pole(frequency, 0.5, 1e3, 1e6))
+
+
+def loop_positive_feedback(folder):
+    frequency = np.logspace(0, 9, 901)
+    write_loop(folder, frequency, -two_pole(frequency, 1000, 1e3, 1e6))
+
+
+def loop_other_frequencies(folder):
+    frequency = np.logspace(0, 9, 901)
+    data = np.loadtxt(folder / "loop_i.dat")
+    write_wrdata(folder / "loop_i.dat", frequency * 1.01, data[:, 1] + 1j * data[:, 2])
+
+
+def loop_missing_current(folder):
+    (folder / "loop_i.dat").unlink()
+
+
+def loop_garbled_voltage(folder):
+    text = (folder / "loop_v.dat").read_text()
+    (folder / "loop_v.dat").write_text(text[: len(text) // 2])
+
+
+def loop_real_layout(folder):
+    frequency = np.logspace(0, 9, 901)
+    write_wrdata(folder / "loop_v.dat", frequency, np.ones(901), np.ones(901))
+
+
+@pytest.mark.parametrize("damage", [
+    loop_never_crosses, loop_below_one, loop_positive_feedback, loop_other_frequencies,
+    loop_missing_current, loop_garbled_voltage, loop_real_layout,
+])
+def test_loop_refuses(tmp_path, damage):
+    frequency = np.logspace(0, 9, 901)
+    write_loop(tmp_path, frequency, two_pole(frequency, 1000, 1e3, 1e6))
+    damage(tmp_path)
+    assert_refused("loop", tmp_path)
+
+
+# drift
+
+TEMPERATURES = np.arange(-40.0, 86.0, 5.0)
+
+
+@pytest.mark.parametrize("slope", [30e-6, -30e-6])
+@pytest.mark.parametrize("order", [1, -1])
+def test_drift_linear(tmp_path, slope, order):
+    temperature = TEMPERATURES[::order]
+    vref = 0.6 + slope * (temperature - 27)
+    current = -(1e-6 - 0.5e-9 * (temperature - 27))
+    write_wrdata(tmp_path / "drift.dat", temperature, vref, current)
+
+    # the sweep's mean temperature is 22.5 C
+    result = figures("drift", tmp_path)
+    assert result["tc_ppm"] == pytest.approx(30e-6 / (0.6 + slope * -4.5) * 1e6, rel=1e-5)
+    assert result["ibias_tc_ppm"] == pytest.approx(0.5e-9 / (1e-6 + 0.5e-9 * 4.5) * 1e6, rel=1e-5)
+
+
+def test_drift_curved_takes_the_box(tmp_path):
+    # highest at 25 C, lowest at -40 C, while the two ends differ by far less
+    vref = 0.6 - 2e-8 * (TEMPERATURES - 27) ** 2
+    write_wrdata(tmp_path / "drift.dat", TEMPERATURES, vref, np.full(len(TEMPERATURES), -1e-6))
+    expected = 2e-8 * (4489 - 4) / vref.mean() / 125 * 1e6
+    result = figures("drift", tmp_path)
+    assert result["tc_ppm"] == pytest.approx(expected, rel=1e-5)
+    assert result["ibias_tc_ppm"] == pytest.approx(0, abs=1e-9)
+
+
+def drift_two_temperatures(folder):
+    write_wrdata(folder / "drift.dat", np.array([-40.0, 85.0]), np.full(2, 0.6), np.full(2, -1e-6))
+
+
+def drift_zero_span(folder):
+    write_wrdata(folder / "drift.dat", np.full(5, 27.0), np.linspace(0.59, 0.61, 5), np.full(5, -1e-6))
+
+
+def drift_missing(folder):
+    (folder / "drift.dat").unlink()
+
+
+def drift_empty(folder):
+    (folder / "drift.dat").write_text("")
+
+
+def drift_garbled(folder):
+    (folder / "drift.dat").write_text("temp-sweep v(vref) temp-sweep i(vbias)\n"
+                                      + (folder / "drift.dat").read_text())
+
+
+def drift_scales_differ(folder):
+    lines = (folder / "drift.dat").read_text().splitlines()
+    fields = lines[3].split()
+    fields[2] = "-2.40000000e+01"
+    lines[3] = " ".join(fields)
+    (folder / "drift.dat").write_text("\n".join(lines) + "\n")
+
+
+def drift_one_vector(folder):
+    write_wrdata(folder / "drift.dat", TEMPERATURES, np.full(len(TEMPERATURES), 0.6))
+
+
+@pytest.mark.parametrize("damage", [
+    drift_two_temperatures, drift_zero_span, drift_missing, drift_empty, drift_garbled,
+    drift_scales_differ, drift_one_vector,
+])
+def test_drift_refuses(tmp_path, damage):
+    vref = 0.6 + 30e-6 * (TEMPERATURES - 27)
+    write_wrdata(tmp_path / "drift.dat", TEMPERATURES, vref, np.full(len(TEMPERATURES), -1e-6))
+    damage(tmp_path)
+    assert_refused("drift", tmp_path)
+
+
+# line
+
+SUPPLIES = np.linspace(1.08, 1.32, 25)
+
+
+@pytest.mark.parametrize("slope", [5e-3, -5e-3])
+def test_line_linear(tmp_path, slope):
+    write_wrdata(tmp_path / "line.dat", SUPPLIES, 0.6 + slope * (SUPPLIES - 1.2))
+    assert figures("line", tmp_path)["dv_mv"] == pytest.approx(1.2, rel=1e-5)
+
+
+def test_line_hump_in_the_middle(tmp_path):
+    vref = 0.6 + 1e-3 * (1 - ((SUPPLIES - 1.2) / 0.12) ** 2)
+    write_wrdata(tmp_path / "line.dat", SUPPLIES, vref)
+    assert figures("line", tmp_path)["dv_mv"] == pytest.approx(1.0, rel=1e-5)
+
+
+def line_two_points(folder):
+    write_wrdata(folder / "line.dat", np.array([1.08, 1.32]), np.array([0.6, 0.601]))
+
+
+def line_missing(folder):
+    (folder / "line.dat").unlink()
+
+
+def line_empty(folder):
+    (folder / "line.dat").write_text("\n")
+
+
+def line_garbled(folder):
+    (folder / "line.dat").write_text((folder / "line.dat").read_text().replace("e-01", "e-0l", 1))
+
+
+@pytest.mark.parametrize("damage", [line_two_points, line_missing, line_empty, line_garbled])
+def test_line_refuses(tmp_path, damage):
+    write_wrdata(tmp_path / "line.dat", SUPPLIES, 0.6 + 5e-3 * (SUPPLIES - 1.2))
+    damage(tmp_path)
+    assert_refused("line", tmp_path)
+
+
+# psrr
+
+def write_psrr(folder, frequency, vref, vdd):
+    write_wrdata(folder / "psrr.dat", frequency, vref, vdd)
+
+
+def test_psrr_between_points(tmp_path):
+    # 20 dB per decade, so the log interpolation is exact; 10 kHz is not a sweep point
+    frequency = 1.3 * np.logspace(0, 6, 43)
+    vref = 0.01 * frequency / 1e3 * np.exp(0.3j)
+    vdd = np.full(len(frequency), 0.5 + 0j)
+    write_psrr(tmp_path, frequency, vref, vdd)
+    assert figures("psrr", tmp_path)["psrr_db"] == pytest.approx(20 * np.log10(5), abs=1e-4)
+
+
+def test_psrr_flat(tmp_path):
+    frequency = np.logspace(0, 7, 71)
+    write_psrr(tmp_path, frequency, np.full(71, 0.005 - 0.002j), np.full(71, 1 + 0j))
+    expected = -20 * np.log10(abs(0.005 - 0.002j))
+    assert figures("psrr", tmp_path)["psrr_db"] == pytest.approx(expected, abs=1e-4)
+
+
+def psrr_sweep_below(folder):
+    frequency = np.logspace(0, 3, 31)
+    write_psrr(folder, frequency, np.full(31, 0.01 + 0j), np.full(31, 1 + 0j))
+
+
+def psrr_sweep_above(folder):
+    frequency = np.logspace(5, 8, 31)
+    write_psrr(folder, frequency, np.full(31, 0.01 + 0j), np.full(31, 1 + 0j))
+
+
+def psrr_missing(folder):
+    (folder / "psrr.dat").unlink()
+
+
+def psrr_garbled(folder):
+    text = (folder / "psrr.dat").read_text()
+    (folder / "psrr.dat").write_text(text.replace("\n", "\n\n", 1))
+
+
+def psrr_real_layout(folder):
+    frequency = np.logspace(0, 7, 71)
+    write_wrdata(folder / "psrr.dat", frequency, np.full(71, 0.01), np.full(71, 1.0))
+
+
+@pytest.mark.parametrize("damage", [
+    psrr_sweep_below, psrr_sweep_above, psrr_missing, psrr_garbled, psrr_real_layout,
+])
+def test_psrr_refuses(tmp_path, damage):
+    frequency = np.logspace(0, 7, 71)
+    write_psrr(tmp_path, frequency, np.full(71, 0.01 + 0j), np.full(71, 1 + 0j))
+    damage(tmp_path)
+    assert_refused("psrr", tmp_path)
+
+
+# supply
+
+def write_supply(folder, time, current, start, end):
+    write_wrdata(folder / "iq.dat", time, current)
+    (folder / "iq.window").write_text(f"{start:G} {end:G}\n")
+
+
+def test_supply_constant_with_spike_outside(tmp_path):
+    time = np.linspace(0, 10e-6, 101)
+    current = np.where(np.abs(time - 1e-6) < 0.05e-6, -1e-3, -6e-6)
+    write_supply(tmp_path, time, current, 2e-6, 8e-6)
+    assert figures("supply", tmp_path)["iq_ua"] == pytest.approx(6.0, rel=1e-6)
+
+
+def test_supply_ramp_with_edges_between_samples(tmp_path):
+    time = np.arange(0, 10.01e-6, 0.4e-6)
+    write_supply(tmp_path, time, -2e-6 - 0.8 * time, 2.5e-6, 7.5e-6)
+    assert figures("supply", tmp_path)["iq_ua"] == pytest.approx(6.0, rel=1e-6)
+
+
+def test_supply_uneven_steps_weigh_by_time(tmp_path):
+    # a plain sample mean would give 4.42 uA
+    time = np.concatenate((np.linspace(0, 5e-6, 51), [5.1e-6, 6.1e-6, 7.1e-6, 8.1e-6, 9.1e-6, 10e-6]))
+    current = np.where(time <= 5e-6, -4e-6, -8e-6)
+    write_supply(tmp_path, time, current, 0, 10e-6)
+    assert figures("supply", tmp_path)["iq_ua"] == pytest.approx(5.98, rel=1e-6)
+
+
+def supply_window_after_data(folder):
+    (folder / "iq.window").write_text("8E-06 1.2E-05\n")
+
+
+def supply_window_before_data(folder):
+    (folder / "iq.window").write_text("-1E-06 5E-06\n")
+
+
+def supply_window_reversed(folder):
+    (folder / "iq.window").write_text("8E-06 2E-06\n")
+
+
+def supply_two_samples(folder):
+    (folder / "iq.window").write_text("2.05E-06 2.15E-06\n")
+
+
+def supply_window_one_number(folder):
+    (folder / "iq.window").write_text("2E-06\n")
+
+
+def supply_missing_window(folder):
+    (folder / "iq.window").unlink()
+
+
+def supply_missing_data(folder):
+    (folder / "iq.dat").unlink()
+
+
+def supply_garbled_data(folder):
+    (folder / "iq.dat").write_text("Index   time   i(vdd)\n" + (folder / "iq.dat").read_text())
+
+
+@pytest.mark.parametrize("damage", [
+    supply_window_after_data, supply_window_before_data, supply_window_reversed,
+    supply_two_samples, supply_window_one_number, supply_missing_window, supply_missing_data,
+    supply_garbled_data,
+])
+def test_supply_refuses(tmp_path, damage):
+    time = np.linspace(0, 10e-6, 101)
+    write_supply(tmp_path, time, np.full(101, -6e-6), 2e-6, 8e-6)
+    damage(tmp_path)
+    assert_refused("supply", tmp_path)
+
+
+# dispatch
+
+def test_unknown_name_refused(tmp_path):
+    assert_refused("noise", tmp_path)
+
+
+def test_missing_run_folder_refused(tmp_path):
+    assert_refused("line", tmp_path / "absent")
