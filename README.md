@@ -24,15 +24,13 @@ Every figure below comes from the schematic (no layout is drawn yet), from `sign
 | supply current, tt, from a transient | at most 12 uA | 6.09 uA | tt |
 | sigma(VREF)/VREF, 30 mismatch samples | at most 2 % | 1.39 % | tt |
 | drift, box method, 1.2 V | at most 75 ppm/C | 12.5 to 34.9 ppm/C | fast_hot |
-| line regulation, 1.08 to 1.32 V | at most 2 mV | 0.23 to 0.74 mV (hand run, see below) | fast_hot |
+| line regulation, 1.08 to 1.32 V, at -40 and 85 C | at most 2 mV | 0.43 to 0.74 mV | fast_hot at 85 C |
 | supply rejection at 10 kHz | at least 34 dB | 44.0 to 46.6 dB | slow_cold |
 | loop phase margin | at least 55 deg | 63.0 to 86.3 deg | fast_hot |
 | start-up from a 10 us ramp | at most 50 us | 5.6 to 18.8 us | slow_cold at 85 C |
 | VREF after start-up | 0.582 to 0.618 V | 0.5962 to 0.6034 V | fast_hot |
-| drift over the mismatch run (stretch) | at most 100 ppm/C | 6.6 to 68.3 ppm/C | tt |
+| drift over the mismatch run (stretch) | at most 100 ppm/C | 6.6 to 68.3 ppm/C | tt, sample 3 |
 | IBIAS drift (stretch) | at most 300 ppm/C | 141 to 183 ppm/C | fast_hot |
-
-The line figures come from hand runs of benches/line.sp at the three corners. The sign-off run that made the other figures refused that deck's first form because it did not use the corner's supply, and the deck was changed to start from it.
 
 Rows of the project's own configuration, from the same run:
 
@@ -70,7 +68,7 @@ The tests (the measurement code and the netlist checks) run with:
 
     make test
 
-`make signoff` runs the whole sign-off configuration, as CI does in `.ci/run`. It takes about 15 minutes on 8 cores.
+`make signoff` runs the whole sign-off configuration, as CI does in `.ci/run`. It took 10 minutes on 8 cores.
 
 ## Layout of the repository
 
