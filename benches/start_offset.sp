@@ -1,9 +1,8 @@
 sbgr start-up on a slow supply ramp with an amplifier offset forced at its input
-.param code=8 offset=2.1m ramp_start=10u ramp_time=1m
+.include $ROOT/benches/surroundings.inc
+.param offset=2.1m ramp_start=10u ramp_time=1m
 vsup vs 0 pwl(0 0 {ramp_start} 0 {ramp_start+ramp_time} {vdd})
-rsup vs vdd 10
 een enp 0 vdd 0 1
-ren enp en 1k
 vstart tstart 0 {ramp_start+ramp_time*min(1, 1.08/vdd)}
 
 * sbgr wiring with the offset in series with the amplifier's tb input
@@ -12,18 +11,6 @@ xamp vdd 0 en holdb ta tb_amp gate gate sbgr_amp
 xstart vdd 0 en vref gate holdb sbgr_start
 xout vdd 0 en t3 t2 t1 t0 s3 s2 s1 s0 sbgr_out
 voffset tb_amp tb {offset}
-
-et3 tp3 0 vdd 0 {floor(code/8)}
-et2 tp2 0 vdd 0 {floor(code/4)-2*floor(code/8)}
-et1 tp1 0 vdd 0 {floor(code/2)-2*floor(code/4)}
-et0 tp0 0 vdd 0 {code-2*floor(code/2)}
-rt3 tp3 t3 1k
-rt2 tp2 t2 1k
-rt1 tp1 t1 1k
-rt0 tp0 t0 1k
-cload vref 0 2p
-xbuffer vdd vref vdd vdd sg13_lv_pmos w=4u l=1u
-xmirror ibias ibias 0 0 sg13_lv_nmos w=2u l=10u
 
 * tighter charge and current tolerances carry the core through the slow ramp below 0.6 v,
 * where the default ones stop with a timestep too small at -40 c
