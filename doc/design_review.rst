@@ -35,7 +35,7 @@ The plan was worked through case by case before design, and again after a second
    * - R5
      - The offset gain to VREF is 5.5/a (about 11), not 9, and the MP1 to MP2 and tap ratio terms were missing from the spread budget.
      - Costs spread margin
-     - The budget was rebuilt with every contributor. A mismatch run with one device group at a time showed the folding sinks as the largest term, so they were made long and weak (3/60 um) and the input pair 32/4 um. The spread is 1.39 %, above the 1.2 % target and under the 2 % limit.
+     - The budget was rebuilt with every contributor. A mismatch run with one device group at a time showed the folding sinks as the largest term, so they were made long and weak (3/60 um) and the input pair 32/4 um. The spread is 1.27 to 1.39 % in two sign-off runs with different draw orders, above the 1.2 % target and under the 2 % limit.
      - vref_sigma
    * - R6
      - The resistor ratio was not solved against the kit's npn13G2 (NF = 1.018), leaving a slope near -0.1 mV/K and VREF at 0.593 V.

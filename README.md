@@ -14,7 +14,7 @@ sbgr is a 0.600 V voltage reference with a 1.0 uA bias-current output for the AD
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), from `signoff run signoff/sbgr.toml` on this repository, with the corners tt (1.2 V, 27 C), slow_cold (ss, wcs, 1.08 V, -40 C) and fast_hot (ff, bcs, 1.32 V, 85 C). The range gives the least and greatest value over the corners and the temperatures each row names.
+Every figure below comes from the schematic (no layout is drawn yet), from the last `signoff run signoff/sbgr.toml` that `.ci/run` made on a clean clone of this repository, with the corners tt (1.2 V, 27 C), slow_cold (ss, wcs, 1.08 V, -40 C) and fast_hot (ff, bcs, 1.32 V, 85 C). The range gives the least and greatest value over the corners and the temperatures each row names.
 
 | figure | limit | result | where the worst case is |
 |---|---|---|---|
@@ -22,14 +22,14 @@ Every figure below comes from the schematic (no layout is drawn yet), from `sign
 | VREF at code 0, every corner | 0.582 to 0.618 V | 0.5962 to 0.6032 V | fast_hot |
 | IBIAS, tt | 0.95 to 1.05 uA | 1.026 uA | tt |
 | supply current, tt, from a transient | at most 12 uA | 6.09 uA | tt |
-| sigma(VREF)/VREF, 30 mismatch samples | at most 2 % | 1.39 % | tt |
+| sigma(VREF)/VREF, 30 mismatch samples | at most 2 % | 1.27 % | tt |
 | drift, box method, 1.2 V | at most 75 ppm/C | 12.5 to 34.9 ppm/C | fast_hot |
 | line regulation, 1.08 to 1.32 V, at -40 and 85 C | at most 2 mV | 0.43 to 0.74 mV | fast_hot at 85 C |
-| supply rejection at 10 kHz | at least 34 dB | 44.0 to 46.6 dB | slow_cold |
-| loop phase margin | at least 55 deg | 63.0 to 86.3 deg | fast_hot |
+| supply rejection at 10 kHz | at least 34 dB | 44.2 to 46.6 dB | slow_cold |
+| loop phase margin | at least 55 deg | 63.0 to 83.2 deg | fast_hot |
 | start-up from a 10 us ramp | at most 50 us | 5.6 to 18.8 us | slow_cold at 85 C |
 | VREF after start-up | 0.582 to 0.618 V | 0.5962 to 0.6034 V | fast_hot |
-| drift over the mismatch run (stretch) | at most 100 ppm/C | 6.6 to 68.3 ppm/C | tt, sample 3 |
+| drift over the mismatch run (stretch) | at most 100 ppm/C | 7.0 to 130.7 ppm/C, missed | tt, sample 7 |
 | IBIAS drift (stretch) | at most 300 ppm/C | 141 to 183 ppm/C | fast_hot |
 
 Rows of the project's own configuration, from the same run:
@@ -39,10 +39,12 @@ Rows of the project's own configuration, from the same run:
 | start from en on a settled supply, codes 0000 and 1111 | at most 50 us | 7.2 to 21.4 us |
 | VREF after the en start | 0.52 to 0.68 V | 0.558 to 0.637 V |
 | VREF after a 1 ms ramp with a 2.1 mV amplifier offset of either sign | 0.5 to 0.7 V | 0.571 to 0.628 V |
-| start-up at code 1111, -40 C, 30 mismatch samples | 0.52 to 0.68 V | 0.615 to 0.652 V |
+| start-up at code 1111, -40 C, 30 mismatch samples | 0.52 to 0.68 V | 0.615 to 0.648 V |
 | supply current with en low, 85 C | at most 50 nA | 2.1 to 10.7 nA |
 | closed trim switches at pins 0000 | at most 300 Ohm | 62 to 214 Ohm |
 | starter release threshold | 0.37 to 0.545 V | 0.384 to 0.530 V |
+
+The stretch row on drift over the mismatch run is missed: sample 7 has a straight slope of -78 uV/K, the tilt that a bipolar and amplifier mismatch leaves in the PTAT to VBE balance, and three more lie between 71 and 92 ppm/C. Trim corrects the level, not the slope. An earlier run of the same netlist, whose testbench placed its load devices after the reference and so drew the mismatch in another order, gave 1.39 % spread and 68.3 ppm/C worst drift, so the 30-sample figures move by that much with the draw.
 
 The real-number model, the trim register and the drawn core are not built yet. signoff/pending lists them with every other open item.
 
@@ -68,7 +70,7 @@ The tests (the measurement code and the netlist checks) run with:
 
     make test
 
-`make signoff` runs the whole sign-off configuration, as CI does in `.ci/run`. It took 10 minutes on 8 cores.
+`make signoff` runs the whole sign-off configuration, as CI does in `.ci/run`. The whole of `.ci/run` took about 14 minutes on 8 cores.
 
 ## Layout of the repository
 

@@ -25,6 +25,6 @@ The folding sinks (4/20 um, 80 um2, in moderate inversion at 0.4 uA) had a gm of
 
 ## Fix
 
-The sinks are now 3/60 um (180 um2, W/L = 0.05), which lowers their gm/I by about half and their threshold mismatch by a third. The sink reference and the output sink moved to L = 60 um with it, and the cascode bias stack was raised (0.3/40 um triode device) so that the sinks keep about 0.29 V across them at tt. The input pair doubled to 32/4 um. The mismatch run of signoff then gave 1.39 %, still above the 1.2 % target of the plan.
+The sinks are now 3/60 um (180 um2, W/L = 0.05), which lowers their gm/I by about half and their threshold mismatch by a third. The sink reference and the output sink moved to L = 60 um with it, and the cascode bias stack was raised (0.3/40 um triode device) so that the sinks keep about 0.29 V across them at tt. The input pair doubled to 32/4 um. The mismatch run of signoff then gave 1.39 %, still above the 1.2 % target of the plan. A later run of the same netlist gave 1.27 %, after the testbench's load devices moved ahead of the reference in the netlist and so took their draws first. The 30-sample figure moves by about 0.1 % with the draw order.
 
 A first attempt also enlarged the mirror load to 3/20 um and the input pair to 24/6 um. That netlist oscillated at fast_hot with a 20 us period and lost 10 degrees of phase margin at tt, and it was dropped. The three changes were made together and were not separated, but the mirror load's gate capacitance (about 1.6 pF against 1.3 uS) put its pole near 300 kHz, close to the loop's crossing, which is the likely cause.
