@@ -6,7 +6,7 @@ een enp 0 vdd 0 1
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
-save all
+save v(vref) i(vmirror) i(vsup)
 tran 50n 200u
 let last = length(time)-1
 let vref_v = v(vref)[last]
