@@ -3,7 +3,6 @@ sbgr operating point after a 10 us supply ramp
 .include $ROOT/benches/fixture.inc
 vsup vs 0 pwl(0 0 1u 0 11u {vdd})
 een enp 0 vdd 0 1
-.option method=gear reltol=1e-4
 .control
 set num_threads=1
 save v(vref) i(vmirror) i(vsup)

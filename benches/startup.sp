@@ -7,7 +7,6 @@ sbgr start-up from a 10 us supply ramp
 vstart tstart 0 {ramp_start+ramp_time*min(1, 1.08/vdd)}
 vsup vs 0 pwl(0 0 {ramp_start} 0 {ramp_start+ramp_time} {vdd})
 een enp 0 vdd 0 1
-.option method=gear reltol=1e-4
 .control
 set num_threads=1
 save v(vref) v(tstart)
