@@ -14,3 +14,7 @@ The first dc testbenches (drift as a dc sweep of temperature, line as a dc sweep
 - Every run uses gmin=1e-15 and rshunt=1e14 (about 15 pA over all nodes at 0.6 V).
 - drift runs one 80 us power-up transient at each of 14 temperatures and reads VREF and IBIAS at its end. line powers up to the corner's supply, then steps the supply from 1.08 to 1.32 V in 20 mV steps held 40 us each, and reads VREF at the end of each step.
 - psrr and loop keep an ac analysis, which needs an operating point. For that point, ngspice's transient fallback is set to a 300 us run with a 20 us supply ramp (`optran 1 1 1 100n 300u 20u`). The phase margins it gives agree with those from a converged Newton point within 2.5 degrees at every corner (hand runs).
+
+## Slow ramp at -40 C
+
+The start_offset testbench (1 ms supply ramp, 2.1 mV forced amplifier offset) stopped at tt and -40 C with "timestep too small" at 0.61 ms, on a Q1 unit, with the supply near 0.6 V. Tighter tolerances in that testbench alone (chgtol=1e-16, abstol=1e-14) carry it through, and it then starts at every corner with either offset sign. Trapezoidal integration also passed, and a 1 us maximum step or reltol=3e-4 ran through but wrote repeated time points, which the start-up measurement now accepts by keeping the later sample.
