@@ -7,7 +7,9 @@ change of the counts below:  python3 circuits/gen_core.py
 """
 from pathlib import Path
 
-unit = "w=1u l=18u"          # rppd unit, about 4.75 kOhm at typical
+unit_width = 1.0             # um, rppd unit, about 4.75 kOhm at typical
+unit_length = 18.0           # um
+unit = f"w={unit_width:g}u l={unit_length:g}u"
 r1_top = 109
 r1_bottom = 109
 r0_units = 26
@@ -15,7 +17,9 @@ r2_fixed = 117               # vref to s3
 segments = [("s3", "s2", 8), ("s2", "s1", 4), ("s1", "s0", 2), ("s0", "vss", 1)]
 q1_units = 8
 q2_units = 64
-pmos = "w=6u l=12u"
+pmos_width = 6.0             # um, MP1 to MP4 and their dummies
+pmos_length = 12.0           # um
+pmos = f"w={pmos_width:g}u l={pmos_length:g}u"
 
 def chain(lines, name, top, bottom, count):
     nodes = [top] + [f"{name}_{k}" for k in range(1, count)] + [bottom]
@@ -38,14 +42,14 @@ def main():
         f"xmpd2 vdd vdd vdd vdd sg13_lv_pmos {pmos}",
         "",
         f"* q1, {q1_units} unit npn13G2 in parallel, each its own mismatch draw",
-        "* selft=0 drops the thermal node, which stalls the operating point at zero current",
-        "* and when cold; each unit dissipates under 0.1 uW, well under 1 mK of self-heating",
+        "* the kit's self-heating stays on, as in the extracted core, because every bench",
+        "* powers up by a transient and needs no newton point at zero current",
     ]
     for k in range(q1_units):
-        lines.append(f"xq1_{k + 1} va va vss vss npn13G2 selft=0")
+        lines.append(f"xq1_{k + 1} va va vss vss npn13G2")
     lines += ["", f"* q2, {q2_units} units under r0"]
     for k in range(q2_units):
-        lines.append(f"xq2_{k + 1} vq2 vq2 vss vss npn13G2 selft=0")
+        lines.append(f"xq2_{k + 1} vq2 vq2 vss vss npn13G2")
     lines += ["", f"* r0, {r0_units} units"]
     chain(lines, "r0", "vb", "vq2", r0_units)
     for side, top, tap in (("a", "va", "ta"), ("b", "vb", "tb")):
