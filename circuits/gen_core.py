@@ -17,9 +17,10 @@ r2_fixed = 117               # vref to s3
 segments = [("s3", "s2", 8), ("s2", "s1", 4), ("s1", "s0", 2), ("s0", "vss", 1)]
 q1_units = 8
 q2_units = 64
-pmos_width = 6.0             # um, MP1 to MP4 and their dummies
+pmos_width = 3.0             # um, each half of MP1 to MP4, and the dummies
 pmos_length = 12.0           # um
 pmos = f"w={pmos_width:g}u l={pmos_length:g}u"
+pmos_sources = [("mp1", "va"), ("mp2", "vb"), ("mp3", "vref"), ("mp4", "ibias")]
 
 def chain(lines, name, top, bottom, count):
     nodes = [top] + [f"{name}_{k}" for k in range(1, count)] + [bottom]
@@ -32,13 +33,14 @@ def main():
         "",
         ".subckt sbgr_core vdd vss gate va vb ta tb vref ibias s3 s2 s1 s0",
         "",
-        "* pmos sources, one row with end dummies",
-        "* w/l 0.5 keeps vsd near 0.4 v at ss -40 c, area 72 um2 for 0.25 % matching",
+        "* pmos sources, two halves each, drawn interleaved in one row with end dummies",
+        "* w/l 0.5 keeps vsd near 0.4 v at ss -40 c, area 72 um2 a source for 0.25 % matching",
         f"xmpd1 vdd vdd vdd vdd sg13_lv_pmos {pmos}",
-        f"xmp1 va gate vdd vdd sg13_lv_pmos {pmos}",
-        f"xmp2 vb gate vdd vdd sg13_lv_pmos {pmos}",
-        f"xmp3 vref gate vdd vdd sg13_lv_pmos {pmos}",
-        f"xmp4 ibias gate vdd vdd sg13_lv_pmos {pmos}",
+    ]
+    for name, drain in pmos_sources:
+        for half in "ab":
+            lines.append(f"x{name}{half} {drain} gate vdd vdd sg13_lv_pmos {pmos}")
+    lines += [
         f"xmpd2 vdd vdd vdd vdd sg13_lv_pmos {pmos}",
         "",
         f"* q1, {q1_units} unit npn13G2 in parallel, each its own mismatch draw",
@@ -61,14 +63,6 @@ def main():
     for top, bottom, count in segments:
         chain(lines, f"r2_{top}", top, bottom, count)
     lines += [
-        "",
-        "* wire loads, estimated",
-        "cw_gate gate vss 40f",
-        "cw_va va vss 20f",
-        "cw_vb vb vss 20f",
-        "cw_ta ta vss 10f",
-        "cw_tb tb vss 10f",
-        "cw_vref vref vss 20f",
         "",
         ".ends sbgr_core",
     ]
