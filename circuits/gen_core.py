@@ -12,11 +12,11 @@ unit_length = 18.0           # um
 unit = f"w={unit_width:g}u l={unit_length:g}u"
 r1_top = 109
 r1_bottom = 109
-r0_units = 26
+r0_units = 25
 r2_fixed = 117               # vref to s3
 segments = [("s3", "s2", 8), ("s2", "s1", 4), ("s1", "s0", 2), ("s0", "vss", 1)]
-q1_units = 8
-q2_units = 64
+q1_units = 16
+q2_units = 128
 pmos_width = 3.0             # um, each half of MP1 to MP4, and the dummies
 pmos_length = 12.0           # um
 pmos = f"w={pmos_width:g}u l={pmos_length:g}u"

@@ -19,8 +19,8 @@ xmc1 d1 ncas f1 vss sg13_lv_nmos w=4u l=2u
 xmc2 o1 ncas f2 vss sg13_lv_nmos w=4u l=2u
 
 * mirror load
-xml1 d1 d1 vdd vdd sg13_lv_pmos w=1.5u l=10u              ; 0.15 ua a side
-xml2 o1 d1 vdd vdd sg13_lv_pmos w=1.5u l=10u
+xml1 d1 d1 vdd vdd sg13_lv_pmos w=4u l=10u                ; 0.15 ua a side, vsg close to the output device
+xml2 o1 d1 vdd vdd sg13_lv_pmos w=4u l=10u
 
 * output stage
 xmo gate o1 vdd vdd sg13_lv_pmos w=20u l=2u               ; weak inversion, gm well above the self-bias feedback

@@ -41,7 +41,7 @@ def test_matched_core_devices_are_single_instances():
 
 def test_core_unit_counts():
     text = (CIRCUITS / "sbgr_core.spice").read_text()
-    assert len(re.findall(r"^xq1_\d+ va va vss vss npn13G2$", text, re.M)) == 8
-    assert len(re.findall(r"^xq2_\d+ vq2 vq2 vss vss npn13G2$", text, re.M)) == 64
+    assert len(re.findall(r"^xq1_\d+ va va vss vss npn13G2$", text, re.M)) == 16
+    assert len(re.findall(r"^xq2_\d+ vq2 vq2 vss vss npn13G2$", text, re.M)) == 128
     units = re.findall(r"^xr2\S* \S+ \S+ vss rppd w=1u l=18u$", text, re.M)
     assert len(units) == 117 + 8 + 4 + 2 + 1
