@@ -24,15 +24,23 @@ xml2 o1 d1 vdd vdd sg13_lv_pmos w=4u l=10u
 
 * output stage
 xmo gate o1 vdd vdd sg13_lv_pmos w=20u l=2u               ; weak inversion, gm well above the self-bias feedback
-xmno gate nbias vss vss sg13_lv_nmos w=3.75u l=60u        ; 0.5 ua sink
+xmno gate nbias vss vss sg13_lv_nmos w=7.5u l=60u         ; 1 ua sink, raises the output pole for phase margin at fast_hot
 
 * miller compensation between two nodes that both follow vdd
 xcc o1 cz cap_cmim w=50u l=50u
-xrz cz gate vss rhigh w=1u l=85u             ; lhp zero near 300 khz lifts the phase at crossing
+xrz cz gate vss rhigh w=1u l=70u             ; about 95 kohm, lhp zero lifts the phase at crossing; longer cuts the gain margin at slow_cold
 
 * power-down and start-up hold
 xmen1 o1 en vdd vdd sg13_lv_pmos w=0.5u l=0.5u
 xmen2 gate en vdd vdd sg13_lv_pmos w=0.5u l=0.5u
 xmhold o1 holdb vdd vdd sg13_lv_pmos w=0.5u l=0.5u
+
+* wire loads, estimated
+cw_o1 o1 vss 10f
+cw_d1 d1 vss 5f
+cw_f1 f1 vss 5f
+cw_f2 f2 vss 5f
+cw_tail tail vss 5f
+cw_gate gate vss 20f
 
 .ends sbgr_amp

@@ -35,4 +35,10 @@ xms2 s2 gate2 s1 vss sg13_hv_nmos w=160u l=0.45u ng=16   $ equal widths give the
 xms1 s1 gate1 s0 vss sg13_hv_nmos w=160u l=0.45u ng=16
 xms0 s0 gate0 vss vss sg13_hv_nmos w=160u l=0.45u ng=16
 
+* wire loads, estimated
+cw_s3 s3 vss 10f
+cw_s2 s2 vss 10f
+cw_s1 s1 vss 10f
+cw_s0 s0 vss 10f
+
 .ends

@@ -31,4 +31,8 @@ xlimit gate drive limit vss sg13_lv_nmos w=0.15u l=6u      ; 1.3 to 6.5 ua over 
 xinject limit drive tail vss sg13_lv_nmos w=0.5u l=0.13u   ; short, cuts off-state leakage
 xenable tail en vss vss sg13_lv_nmos w=0.5u l=0.13u        ; small series drop
 
+* wire loads, estimated
+cw_sense sense vss 5f
+cw_holdb holdb vss 10f
+
 .ends

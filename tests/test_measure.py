@@ -425,38 +425,55 @@ def test_line_refuses(tmp_path, damage):
 
 # psrr
 
-def write_psrr(folder, frequency, vref, vdd):
-    write_wrdata(folder / "psrr.dat", frequency, vref, vdd)
+def write_psrr(folder, time, vdd, vref, start=200e-6, end=400e-6):
+    write_wrdata(folder / "psrr.dat", time, vdd, vref)
+    (folder / "psrr.window").write_text(f"{start:G} {end:G}\n")
 
 
-def test_psrr_between_points(tmp_path):
-    # 20 dB per decade, so the log interpolation is exact; 10 kHz is not a sweep point
-    frequency = 1.3 * np.logspace(0, 6, 43)
-    vref = 0.01 * frequency / 1e3 * np.exp(0.3j)
-    vdd = np.full(len(frequency), 0.5 + 0j)
-    write_psrr(tmp_path, frequency, vref, vdd)
-    assert figures("psrr", tmp_path)["psrr_db"] == pytest.approx(20 * np.log10(5), abs=1e-4)
+def tone_run(ratio_db, phase=0.7, drift=0.0, amplitude=0.01):
+    time = np.arange(0, 400.001e-6, 50e-9)
+    angle = 2 * np.pi * 10e3 * time
+    vdd = 1.2 + amplitude * np.sin(angle)
+    vref = 0.6 + drift * time + amplitude * 10 ** (-ratio_db / 20) * np.sin(angle + phase)
+    return time, vdd, vref
 
 
-def test_psrr_flat(tmp_path):
-    frequency = np.logspace(0, 7, 71)
-    write_psrr(tmp_path, frequency, np.full(71, 0.005 - 0.002j), np.full(71, 1 + 0j))
-    expected = -20 * np.log10(abs(0.005 - 0.002j))
-    assert figures("psrr", tmp_path)["psrr_db"] == pytest.approx(expected, abs=1e-4)
+def test_psrr_known_ratio(tmp_path):
+    write_psrr(tmp_path, *tone_run(45.0))
+    assert figures("psrr", tmp_path)["psrr_db"] == pytest.approx(45.0, abs=0.01)
 
 
-def psrr_sweep_below(folder):
-    frequency = np.logspace(0, 3, 31)
-    write_psrr(folder, frequency, np.full(31, 0.01 + 0j), np.full(31, 1 + 0j))
+def test_psrr_tone_on_a_settling_tail(tmp_path):
+    # 2 mV of straight drift across the window, 40 times the tone on vref
+    write_psrr(tmp_path, *tone_run(45.0, drift=10.0))
+    assert figures("psrr", tmp_path)["psrr_db"] == pytest.approx(45.0, abs=0.01)
 
 
-def psrr_sweep_above(folder):
-    frequency = np.logspace(5, 8, 31)
-    write_psrr(folder, frequency, np.full(31, 0.01 + 0j), np.full(31, 1 + 0j))
+def test_psrr_harmonics_rejected(tmp_path):
+    time, vdd, vref = tone_run(40.0, drift=10.0)
+    vref = vref + 1e-3 * np.sin(2 * np.pi * 20e3 * time) + 1e-3 * np.cos(2 * np.pi * 30e3 * time)
+    write_psrr(tmp_path, time, vdd, vref)
+    assert figures("psrr", tmp_path)["psrr_db"] == pytest.approx(40.0, abs=0.01)
+
+
+def test_psrr_swapped_columns_read_negative(tmp_path):
+    time, vdd, vref = tone_run(20.0, amplitude=0.03)
+    write_psrr(tmp_path, time, vref, vdd)
+    assert figures("psrr", tmp_path)["psrr_db"] == pytest.approx(-20.0, abs=0.01)
+
+
+def test_psrr_factor_of_two(tmp_path):
+    time, vdd, vref = tone_run(40.0)
+    write_psrr(tmp_path, time, vdd, 0.6 + 2 * (vref - 0.6))
+    assert figures("psrr", tmp_path)["psrr_db"] == pytest.approx(40.0 - 20 * np.log10(2), abs=0.01)
 
 
 def psrr_missing(folder):
     (folder / "psrr.dat").unlink()
+
+
+def psrr_missing_window(folder):
+    (folder / "psrr.window").unlink()
 
 
 def psrr_garbled(folder):
@@ -464,17 +481,35 @@ def psrr_garbled(folder):
     (folder / "psrr.dat").write_text(text.replace("\n", "\n\n", 1))
 
 
-def psrr_real_layout(folder):
-    frequency = np.logspace(0, 7, 71)
-    write_wrdata(folder / "psrr.dat", frequency, np.full(71, 0.01), np.full(71, 1.0))
+def psrr_part_period(folder):
+    (folder / "psrr.window").write_text("2E-04 3.5E-04\n")
+
+
+def psrr_one_period(folder):
+    (folder / "psrr.window").write_text("2E-04 3E-04\n")
+
+
+def psrr_window_outside(folder):
+    (folder / "psrr.window").write_text("3E-04 5E-04\n")
+
+
+def psrr_no_tone(folder):
+    time = np.arange(0, 400.001e-6, 50e-9)
+    write_psrr(folder, time, np.full(len(time), 1.2), np.full(len(time), 0.6))
+
+
+def psrr_coarse(folder):
+    time = np.arange(0, 400.001e-6, 5e-6)
+    angle = 2 * np.pi * 10e3 * time
+    write_psrr(folder, time, 1.2 + 0.01 * np.sin(angle), 0.6 + 1e-4 * np.sin(angle))
 
 
 @pytest.mark.parametrize("damage", [
-    psrr_sweep_below, psrr_sweep_above, psrr_missing, psrr_garbled, psrr_real_layout,
+    psrr_missing, psrr_missing_window, psrr_garbled, psrr_part_period, psrr_one_period,
+    psrr_window_outside, psrr_no_tone, psrr_coarse,
 ])
 def test_psrr_refuses(tmp_path, damage):
-    frequency = np.logspace(0, 7, 71)
-    write_psrr(tmp_path, frequency, np.full(71, 0.01 + 0j), np.full(71, 1 + 0j))
+    write_psrr(tmp_path, *tone_run(45.0))
     damage(tmp_path)
     assert_refused("psrr", tmp_path)
 
