@@ -1,5 +1,8 @@
 sbgr operating point after a 10 us supply ramp
 .include $ROOT/circuits/sbgr.spice
+.include $ROOT/circuits/sbgr_amp.spice
+.include $ROOT/circuits/sbgr_start.spice
+.include $ROOT/circuits/sbgr_out.spice
 .include $ROOT/benches/fixture.inc
 vsup vs 0 pwl(0 0 1u 0 11u {vdd})
 een enp 0 vdd 0 1
