@@ -1,25 +1,44 @@
 SIGNOFF_CONFIG := signoff/sbgr.toml
+CORE_CONFIG := signoff/sbgr_core.toml
 PYTHON := python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all build op test deps signoff sweep clean
+.PHONY: all build layout layout-png op test deps signoff crossings mismatch-groups clean
 
-all: build
+all: build layout
 
 # the core netlist is typed out by its generator
 build:
 	$(PYTHON) circuits/gen_core.py
 
-op: build
+# the drawn core, with the kit's KLayout python; the GDS stays in build/
+layout: build
+	$(PYTHON_EXE) layout/sbgr_core.py
+
+layout-png: layout
+	$(PYTHON_EXE) layout/plot.py
+
+op: build layout
 	signoff sim $(SIGNOFF_CONFIG) op --corner tt
 
 deps:
 	$(PYTHON) -m pytest --version >/dev/null 2>&1 || $(PYTHON) -m pip install -q pytest
+	$(PYTHON) -c 'import klayout.db' 2>/dev/null || $(PYTHON) -m pip install -q klayout
 
 test: build deps
 	$(PYTHON) -m pytest -q tests
 
-signoff: build
+signoff: build layout
 	signoff run $(SIGNOFF_CONFIG)
+	signoff run $(CORE_CONFIG)
+
+# corner crossings on the short testbenches, outside CI, written to doc/crossings.md
+crossings: build layout
+	$(PYTHON) benches/crossings.py -j 3
+
+# mismatch on one device group at a time, outside CI
+mismatch-groups: build
+	$(PYTHON) benches/mismatch_groups.py -j 4
 
 clean:
 	rm -rf build

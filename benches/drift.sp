@@ -12,9 +12,9 @@ shell rm -f drift.dat
 foreach temperature -40 -30 -20 -10 0 10 20 30 40 50 60 70 80 85
   option temp = $temperature
   save v(vref) i(vmirror)
-  tran 50n 80u
-  meas tran vref_now find v(vref) at=80u
-  meas tran ibias_now find i(vmirror) at=80u
+  tran 50n 60u
+  meas tran vref_now find v(vref) at=60u
+  meas tran ibias_now find i(vmirror) at=60u
   echo "$temperature $&vref_now $temperature $&ibias_now" >> drift.dat
   destroy all
 end

@@ -1,3 +1,4 @@
+import argparse
 import math
 import os
 import sys
@@ -599,8 +600,22 @@ def main():
     for net, (x, y) in resistors["labels"].items():
         label(3, net, x, y)
 
-    OUT.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(OUT))
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--out", default=str(OUT))
+    parser.add_argument("--netlist", help="extracted netlist whose bipolar count must match")
+    arguments = parser.parse_args()
+    out = Path(arguments.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(out))
+
+    # the extracted core must hold every bipolar unit drawn here, dummies included
+    if arguments.netlist:
+        text = Path(arguments.netlist).read_text().lower()
+        found = sum(1 for line in text.splitlines() if line.startswith("x") and " npn13g2" in line)
+        drawn = sum(1 for instance in top.each_inst()
+                    if layout.cell(instance.cell_index).name.lower().startswith("npn13g2"))
+        if drawn < core.q1_units + core.q2_units or found != drawn:
+            sys.exit(f"{arguments.netlist}: {found} npn13G2, {drawn} drawn")
 
     # centroid offsets, um
     bbox = top.dbbox()
@@ -620,6 +635,11 @@ def main():
     report["r0_r2_dx"], report["r0_r2_dy"] = r0[0] - r2[0], r0[1] - r2[1]
     for name, value in report.items():
         print(f"{name}_um = {round(value, 4) + 0.0:.4f}")
+    groups = {"bipolars": ["q1_q2"], "sources": list(sources["centres"]),
+              "dividers": list(DIVIDERS), "r0_r2": ["r0_r2"]}
+    for group, names in groups.items():
+        worst = max(math.hypot(report[f"{name}_dx"], report[f"{name}_dy"]) for name in names)
+        print(f"{group}_offset_um = {worst:.4f}")
     print(f"width_um = {bbox.width():.2f}")
     print(f"height_um = {bbox.height():.2f}")
 
