@@ -3,6 +3,24 @@ import numpy as np
 from . import MeasureError
 from .wrdata import read_wrdata, require_increasing
 
+PERIODS = 3
+
+
+def phasor(time, values, start, frequency):
+    # the first period settles; offset, slope, the tone and its second and third
+    # harmonics are fitted together over the other two
+    begin, end = start + 1 / frequency, start + PERIODS / frequency
+    inside = (time >= begin) & (time <= end)
+    if np.count_nonzero(inside) < 40 * (PERIODS - 1):
+        raise MeasureError(f"{np.count_nonzero(inside)} samples in the {frequency:g} Hz window")
+    t = time[inside] - begin
+    angle = 2 * np.pi * frequency * t
+    columns = [np.ones_like(t), t]
+    for harmonic in (1, 2, 3):
+        columns += [np.cos(harmonic * angle), np.sin(harmonic * angle)]
+    fit, *_ = np.linalg.lstsq(np.column_stack(columns), values[inside], rcond=None)
+    return fit[2] - 1j * fit[3]
+
 
 def loop_gain(v_xo, v_xi, i_probe):
     tv = -v_xo / v_xi
@@ -19,15 +37,15 @@ def unity_crossing(frequency, t):
     gain = np.abs(t)
     phase = np.degrees(np.unwrap(np.angle(t)))
     if gain[0] < 1:
-        raise MeasureError(f"|T| = {gain[0]:.3g} at the lowest frequency, below 1")
-    if abs(phase[0]) >= 90:
+        raise MeasureError(f"|T| = {gain[0]:.3g} at the lowest tone, below 1")
+    if not -180 < phase[0] < 0:
         raise MeasureError(
-            f"phase of T is {phase[0]:.1f} deg at the lowest frequency, "
-            "so the loop is not negative feedback there")
+            f"phase of T is {phase[0]:.1f} deg at the lowest tone, "
+            "so the loop is not negative feedback with a dominant pole below it")
 
     falls = np.flatnonzero((gain[:-1] >= 1) & (gain[1:] < 1))
     if falls.size == 0:
-        raise MeasureError("|T| never falls through 1")
+        raise MeasureError("|T| never falls through 1 among the tones")
     k = falls[0]
 
     log_frequency = np.log10(frequency[k:k + 2])
@@ -38,26 +56,48 @@ def unity_crossing(frequency, t):
     return ugf, phase_ugf
 
 
+def read_tones(path):
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        fields = line.split()
+        try:
+            if len(fields) != 3:
+                raise ValueError
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise MeasureError(f"{path.name} line {number}: expected frequency, voltage start, current start")
+    tones = np.array(rows)
+    if len(tones) < 2:
+        raise MeasureError(f"{path.name}: {len(tones)} tones, at least 2 needed")
+    if not np.isfinite(tones).all() or (tones[:, 0] <= 0).any():
+        raise MeasureError(f"{path.name}: frequencies must be positive and finite")
+    require_increasing(tones[:, 0], path)
+    return tones
+
+
 def measure(folder):
-    path_v = folder / "loop_v.dat"
-    path_i = folder / "loop_i.dat"
-    frequency, (v_xo, v_xi) = read_wrdata(path_v, 2, complex_values=True)
-    frequency_i, (i_probe,) = read_wrdata(path_i, 1, complex_values=True)
+    path = folder / "loop.dat"
+    time, (v_xo, v_xi, i_probe, i_inject) = read_wrdata(path, 4)
+    require_increasing(time, path)
+    tones = read_tones(folder / "loop.tones")
+    for frequency, v_start, i_start in tones:
+        for start in (v_start, i_start):
+            if start < time[0] or start + PERIODS / frequency > time[-1]:
+                raise MeasureError(f"the {frequency:g} Hz tone lies outside {time[0]:g} to {time[-1]:g} s")
 
-    if frequency.shape != frequency_i.shape or not np.allclose(
-            frequency, frequency_i, rtol=1e-9, atol=0):
-        raise MeasureError(f"{path_v.name} and {path_i.name} have different frequencies")
-    if len(frequency) < 2 or frequency[0] <= 0:
-        raise MeasureError(f"{path_v.name}: needs two or more positive frequencies")
-    require_increasing(frequency, path_v)
+    xo, xi, probe = [], [], []
+    for frequency, v_start, i_start in tones:
+        injected = phasor(time, v_xi - v_xo, v_start, frequency)
+        current = phasor(time, i_inject, i_start, frequency)
+        if abs(injected) == 0 or abs(current) == 0:
+            raise MeasureError(f"no tone injected at {frequency:g} Hz")
+        xo.append(phasor(time, v_xo, v_start, frequency) / injected)
+        xi.append(phasor(time, v_xi, v_start, frequency) / injected)
+        probe.append(phasor(time, i_probe, i_start, frequency) / current)
 
-    t = loop_gain(v_xo, v_xi, i_probe)
+    t = loop_gain(np.array(xo), np.array(xi), np.array(probe))
     if not np.isfinite(t).all():
-        raise MeasureError("T is not finite at every frequency")
+        raise MeasureError("T is not finite at every tone")
 
-    ugf, phase_ugf = unity_crossing(frequency, t)
-    return {
-        "pm_deg": 180 + phase_ugf,
-        "ugf_khz": ugf / 1e3,
-        "dc_gain_db": 20 * np.log10(abs(t[0])),
-    }
+    ugf, phase_ugf = unity_crossing(tones[:, 0], t)
+    return {"pm_deg": 180 + phase_ugf, "ugf_khz": ugf / 1e3}

@@ -188,6 +188,9 @@ def test_startup_refuses(tmp_path, damage):
 
 # loop
 
+TONES = [25e3, 40e3, 65e3, 100e3, 150e3, 230e3, 350e3]
+
+
 def two_pole(frequency, dc_gain, pole_1, pole_2):
     s = 2j * np.pi * frequency
     return dc_gain / ((1 + s / (2 * np.pi * pole_1)) * (1 + s / (2 * np.pi * pole_2)))
@@ -203,109 +206,146 @@ def two_pole_margin(dc_gain, pole_1, pole_2):
     return margin, ugf
 
 
-def write_loop(folder, frequency, t):
-    # a transconductance g = T (yo + yi) drives xo, loaded by yo on the
-    # amplifier side and by yi on the far side of the probe
-    s = 2j * np.pi * frequency
+def write_loop(folder, tones, t, scale=1.0, step=20e-9):
+    # the tones of the testbench as they would come out of a probe between a
+    # transconductance g = T (yo + yi) loaded by yo and a far side yi
+    tones = np.array(tones)
+    s = 2j * np.pi * tones
     y_out = 1 / 20e3 + s * 10e-12
     y_in = 1 / 50e3 + s * 6e-12
     g = t * (y_out + y_in)
-
     v_xi = y_out / (y_out + g + y_in)
-    write_wrdata(folder / "loop_v.dat", frequency, v_xi - 1, v_xi)
+    i_probe = -y_in / (g + y_out + y_in)
 
-    v_x = 1 / (g + y_out + y_in)
-    write_wrdata(folder / "loop_i.dat", frequency, -y_in * v_x)
+    v_starts = 100e-6 + np.concatenate(([0], np.cumsum(3 / tones[:-1])))
+    i_starts = v_starts[-1] + 3 / tones[-1] + v_starts - v_starts[0]
+    end = i_starts[-1] + 3 / tones[-1] + 1e-6
+    time = np.arange(0, end, step)
+    v_xo_wave = np.full(len(time), 0.7)
+    v_xi_wave = np.full(len(time), 0.7)
+    i_probe_wave = np.full(len(time), 1e-7)
+    i_inject_wave = np.zeros(len(time))
+    for k, frequency in enumerate(tones):
+        for start, amplitude in ((v_starts[k], 1e-3), (i_starts[k], 1e-9)):
+            inside = (time >= start) & (time < start + 3 / frequency)
+            wave = np.exp(2j * np.pi * frequency * (time[inside] - start))
+            if amplitude == 1e-3:
+                # sin(x) is the real part of -j e^(jx)
+                v_xo_wave[inside] += amplitude * scale * np.real(-1j * (v_xi[k] - 1) * wave)
+                v_xi_wave[inside] += amplitude * scale * np.real(-1j * v_xi[k] * wave)
+            else:
+                i_probe_wave[inside] += amplitude * scale * np.real(-1j * i_probe[k] * wave)
+                i_inject_wave[inside] += amplitude * np.real(-1j * wave)
+    write_wrdata(folder / "loop.dat", time, v_xo_wave, v_xi_wave, i_probe_wave, i_inject_wave)
+    (folder / "loop.tones").write_text("".join(
+        f"{f:g} {v:.9g} {i:.9g}\n" for f, v, i in zip(tones, v_starts, i_starts)))
 
 
-@pytest.mark.parametrize("pole_2", [0.8e6, 5e6])
+@pytest.mark.parametrize("pole_2", [250e3, 600e3])
 def test_loop_two_pole_margin(tmp_path, pole_2):
-    frequency = np.logspace(0, 9, 901)
-    write_loop(tmp_path, frequency, two_pole(frequency, 1000, 1e3, pole_2))
-    margin, ugf = two_pole_margin(1000, 1e3, pole_2)
+    write_loop(tmp_path, TONES, two_pole(np.array(TONES), 1000, 150, pole_2))
+    margin, ugf = two_pole_margin(1000, 150, pole_2)
     result = figures("loop", tmp_path)
-    assert result["pm_deg"] == pytest.approx(margin, abs=0.05)
-    assert result["ugf_khz"] == pytest.approx(ugf / 1e3, rel=1e-3)
-    assert result["dc_gain_db"] == pytest.approx(60, abs=0.01)
+    # phase and log gain are interpolated between tones about 1.5 times apart
+    assert result["pm_deg"] == pytest.approx(margin, abs=0.7)
+    assert result["ugf_khz"] == pytest.approx(ugf / 1e3, rel=0.02)
 
 
 def test_loop_takes_first_crossing(tmp_path):
-    # a zero pair at 200 kHz lifts |T| above 1 again, and it falls through 1 a second time near 250 MHz
-    frequency = np.logspace(0, 9, 901)
-    s = 2j * np.pi * frequency
-    bump = (1 + s / (2 * np.pi * 200e3)) ** 2 / (1 + s / (2 * np.pi * 10e6)) ** 2
-    t = 100 / (1 + s / (2 * np.pi * 1e3)) * bump
-    write_loop(tmp_path, frequency, t)
-
-    fine = np.logspace(4, 5.5, 200001)
-    s_fine = 2j * np.pi * fine
-    t_fine = (100 / (1 + s_fine / (2 * np.pi * 1e3))
-              * (1 + s_fine / (2 * np.pi * 200e3)) ** 2 / (1 + s_fine / (2 * np.pi * 10e6)) ** 2)
-    k = np.flatnonzero(np.abs(t_fine) < 1)[0]
+    # a zero pair lifts |T| above 1 again at the top tone after a first crossing near 60 kHz
+    tones = np.array(TONES)
+    s = 2j * np.pi * tones
+    t = 450 / (1 + s / (2 * np.pi * 100)) * (1 + s / (2 * np.pi * 120e3)) ** 2 / (1 + s / (2 * np.pi * 5e6)) ** 2
+    write_loop(tmp_path, TONES, t)
+    gain = np.abs(t)
+    k = np.flatnonzero(gain < 1)[0]
+    assert k < len(TONES) - 1 and (gain[k + 1:] > 1).any()
     result = figures("loop", tmp_path)
-    assert result["ugf_khz"] == pytest.approx(fine[k] / 1e3, rel=1e-3)
-    assert result["pm_deg"] == pytest.approx(180 + np.degrees(np.angle(t_fine[k])), abs=0.05)
+    assert TONES[k - 1] / 1e3 < result["ugf_khz"] < TONES[k] / 1e3
+
+
+def test_loop_current_taken_against_the_injected_current(tmp_path):
+    # the probe current doubled against the same injected current must move the result
+    write_loop(tmp_path, TONES, two_pole(np.array(TONES), 1000, 150, 250e3))
+    reference = figures("loop", tmp_path)
+    write_loop(tmp_path, TONES, two_pole(np.array(TONES), 1000, 150, 250e3), scale=2.0)
+    doubled = figures("loop", tmp_path)
+    assert abs(doubled["pm_deg"] - reference["pm_deg"]) > 1 or abs(doubled["ugf_khz"] - reference["ugf_khz"]) > 5
 
 
 def test_loop_two_stage_through_ngspice(tmp_path):
-    ngspice("loop_two_stage.sp", tmp_path)
+    deck = (CASES / "loop_two_stage.sp").read_text().replace("TONES", str(ROOT / "benches" / "tones.inc"))
+    (tmp_path / "loop_two_stage.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "loop_two_stage.sp"], cwd=tmp_path,
+                            capture_output=True, text=True, timeout=300)
+    assert result.returncode == 0, result.stdout + result.stderr
 
     # element values of the deck
     r_load = 20e3 * 50e3 / (20e3 + 50e3)
     dc_gain = 100e-6 * 1e6 * 1e-3 * r_load
-    pole_1 = 1 / (2 * np.pi * 1e6 * 160e-12)
-    pole_2 = 1 / (2 * np.pi * r_load * (10e-12 + 6e-12))
+    pole_1 = 1 / (2 * np.pi * 1e6 * 1.6e-9)
+    pole_2 = 1 / (2 * np.pi * r_load * (40e-12 + 6e-12))
     margin, ugf = two_pole_margin(dc_gain, pole_1, pole_2)
-    lowest = abs(two_pole(1.0, dc_gain, pole_1, pole_2))
 
     result = figures("loop", tmp_path)
-    assert result["pm_deg"] == pytest.approx(margin, abs=0.5)
-    assert result["ugf_khz"] == pytest.approx(ugf / 1e3, rel=1e-2)
-    assert result["dc_gain_db"] == pytest.approx(20 * np.log10(lowest), abs=0.1)
+    assert result["pm_deg"] == pytest.approx(margin, abs=0.7)
+    assert result["ugf_khz"] == pytest.approx(ugf / 1e3, rel=0.02)
 
 
 def loop_never_crosses(folder):
-    frequency = np.logspace(0, 4, 401)
-    write_loop(folder, frequency, two_pole(frequency, 1000, 1e3, 1e6))
+    write_loop(folder, TONES, two_pole(np.array(TONES), 1e5, 150, 10e6))
 
 
 def loop_below_one(folder):
-    frequency = np.logspace(0, 9, 901)
-    write_loop(folder, frequency, two_pole(frequency, 0.5, 1e3, 1e6))
+    write_loop(folder, TONES, two_pole(np.array(TONES), 0.5, 150, 10e6))
 
 
 def loop_positive_feedback(folder):
-    frequency = np.logspace(0, 9, 901)
-    write_loop(folder, frequency, -two_pole(frequency, 1000, 1e3, 1e6))
+    write_loop(folder, TONES, -two_pole(np.array(TONES), 1000, 150, 250e3))
 
 
-def loop_other_frequencies(folder):
-    frequency = np.logspace(0, 9, 901)
-    data = np.loadtxt(folder / "loop_i.dat")
-    write_wrdata(folder / "loop_i.dat", frequency * 1.01, data[:, 1] + 1j * data[:, 2])
+def loop_tone_outside(folder):
+    lines = (folder / "loop.tones").read_text().splitlines()
+    f, v, i = lines[-1].split()
+    lines[-1] = f"{f} {v} {float(i) + 1e-4:.9g}"
+    (folder / "loop.tones").write_text("\n".join(lines) + "\n")
 
 
-def loop_missing_current(folder):
-    (folder / "loop_i.dat").unlink()
+def loop_tones_unsorted(folder):
+    lines = (folder / "loop.tones").read_text().splitlines()
+    lines[0], lines[1] = lines[1], lines[0]
+    (folder / "loop.tones").write_text("\n".join(lines) + "\n")
 
 
-def loop_garbled_voltage(folder):
-    text = (folder / "loop_v.dat").read_text()
-    (folder / "loop_v.dat").write_text(text[: len(text) // 2])
+def loop_missing_tones(folder):
+    (folder / "loop.tones").unlink()
 
 
-def loop_real_layout(folder):
-    frequency = np.logspace(0, 9, 901)
-    write_wrdata(folder / "loop_v.dat", frequency, np.ones(901), np.ones(901))
+def loop_garbled_tones(folder):
+    (folder / "loop.tones").write_text("25000 1e-4\n40000 2e-4 3e-4\n")
+
+
+def loop_missing_data(folder):
+    (folder / "loop.dat").unlink()
+
+
+def loop_garbled_data(folder):
+    text = (folder / "loop.dat").read_text()
+    (folder / "loop.dat").write_text(text[: len(text) // 2])
+
+
+def loop_no_current(folder):
+    data = np.loadtxt(folder / "loop.dat")
+    write_wrdata(folder / "loop.dat", data[:, 0], data[:, 1], data[:, 3], data[:, 5], np.zeros(len(data)))
 
 
 @pytest.mark.parametrize("damage", [
-    loop_never_crosses, loop_below_one, loop_positive_feedback, loop_other_frequencies,
-    loop_missing_current, loop_garbled_voltage, loop_real_layout,
+    loop_never_crosses, loop_below_one, loop_positive_feedback, loop_tone_outside,
+    loop_tones_unsorted, loop_missing_tones, loop_garbled_tones, loop_missing_data,
+    loop_garbled_data, loop_no_current,
 ])
 def test_loop_refuses(tmp_path, damage):
-    frequency = np.logspace(0, 9, 901)
-    write_loop(tmp_path, frequency, two_pole(frequency, 1000, 1e3, 1e6))
+    write_loop(tmp_path, TONES, two_pole(np.array(TONES), 1000, 150, 250e3))
     damage(tmp_path)
     assert_refused("loop", tmp_path)
 

@@ -1,27 +1,35 @@
 two-stage transconductance loop for the loop-gain measurement
 * stage 1 senses xi, stage 2 drives xo with the sign that closes negative feedback
 * T = gm1 r1 gm2 (ro || ri) / ((1 + s r1 c1) (1 + s (ro || ri) (co + ci)))
+.include TONES
 g1 n1 0 xi 0 100u
 r1 n1 0 1meg
-c1 n1 0 160p
+c1 n1 0 1.6n
 g2 0 xo n1 0 1m
 ro xo 0 20k
-co xo 0 10p
+co xo 0 40p
 
 * probe, with finite impedance on both sides
-vprobe xi xo dc 0 ac 1
-iinj 0 xo dc 0 ac 0
+vprobe xi xm dc 0
+bprobe xm xo v = 1m*bursts(v1, v2, v3, v4, v5, v6, v7)
+binject 0 xn i = 1u*bursts(i1, i2, i3, i4, i5, i6, i7)
+vsense xn xo dc 0
 ri xi 0 50k
 ci xi 0 6p
 
 .control
 set num_threads=1
-ac dec 100 1 100meg
-wrdata loop_v.dat v(xo) v(xi)
-
-alter @vprobe[acmag] = 0
-alter @iinj[acmag] = 1
-ac dec 100 1 100meg
-wrdata loop_i.dat i(vprobe)
+let stop = tone_end + 1u
+tran 20n $&stop 0 20n
+linearize v(xo) v(xi) i(vprobe) i(vsense)
+wrdata loop.dat v(xo) v(xi) i(vprobe) i(vsense)
+shell rm -f loop.tones
+echo "$&f1 $&v1 $&i1" >> loop.tones
+echo "$&f2 $&v2 $&i2" >> loop.tones
+echo "$&f3 $&v3 $&i3" >> loop.tones
+echo "$&f4 $&v4 $&i4" >> loop.tones
+echo "$&f5 $&v5 $&i5" >> loop.tones
+echo "$&f6 $&v6 $&i6" >> loop.tones
+echo "$&f7 $&v7 $&i7" >> loop.tones
 .endc
 .end
