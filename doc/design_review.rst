@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was worked through case by case before design, and again after a second reading of the plan. Each row gives the case that failed on paper, its severity, what was done, and the run that now covers it. Runs named here are configured in ``signoff/sbgr.toml`` unless marked as a hand run.
+The plan was worked through case by case before design, again after a second reading of the plan, and a third time for the drawn core, the model and the first landed netlist. Each row gives the case that failed on paper, its severity, what was done, and the run that now covers it. Runs named here are configured in ``signoff/sbgr.toml`` unless marked as a hand run.
 
 .. list-table::
    :header-rows: 1
@@ -20,7 +20,7 @@ The plan was worked through case by case before design, and again after a second
    * - R2
      - One Q1 device against the kit's 10 % per-instance area mismatch gives about 2.4 % sigma of VREF from the bipolars alone.
      - Breaks vref_sigma
-     - Q1 is eight unit instances and Q2 sixty-four, never Nx or m. The resistor ratios were solved again for the 8:64 array.
+     - Q1 is sixteen unit instances and Q2 one hundred and twenty-eight (first eight and sixty-four, see F1), never Nx or m. The resistor ratios were solved again for each array.
      - vref_sigma, drift_mismatch
    * - R3
      - At slow_cold the vdd pin settles 60 uV below 1.08 V, so a measured crossing of 1.08 V never happens and the start-up time has no start.
@@ -40,7 +40,7 @@ The plan was worked through case by case before design, and again after a second
    * - R6
      - The resistor ratio was not solved against the kit's npn13G2 (NF = 1.018), leaving a slope near -0.1 mV/K and VREF at 0.593 V.
      - Breaks drift and vref_typical as first sized
-     - R1/R0 (218 to 26 units) comes from the typical temperature sweep with an ideal amplifier, then R2 at 125 units gives 0.600 V.
+     - R1/R0 comes from the typical temperature sweep, then R2 at 125 units gives 0.600 V. It was 218 to 26 units with the 8:64 array and is 218 to 25 with the 16:128 array.
      - drift and op at tt
    * - R7
      - In the first plan the ramp kicked the floating first-stage output through Cc and started the core without the starter, so no start-up row tested the starter.
@@ -65,10 +65,55 @@ The plan was worked through case by case before design, and again after a second
    * - S2
      - No configuration holds the extracted core to the binding rows, so a layout that loses phase margin would still pass.
      - Breaks the binding rows after layout
-     - Not built yet. The drawn core will get a configuration of kind analog whose benches run the whole sbgr with the extracted core against every binding row except vref_sigma.
-     - Listed in signoff/pending
+     - sbgr_core is drawn (layout/sbgr_core.py). signoff/sbgr.toml gives it its layout key, so every row there runs with the core extracted (capacitance only), and signoff/sbgr_core.toml judges DRC, LVS, extraction, VREF with the drawn core at every corner, the own LU.b and wide-metal measurement and the centroid offsets.
+     - Every row of signoff/sbgr.toml and signoff/sbgr_core.toml
    * - S3
      - Breaking the loop at the gate net can take the mirror gates and the amplifier's own bias devices off the output, and the bias devices' positive feedback hides about half of the output stage's gm.
      - Overstates phase margin
      - The amplifier takes its bias from a separate port (pbias), tied to the gate net at the top level. The loop bench breaks only the output stage's drain with a double-injection probe, so the core gates and the bias devices stay on the load side and both loops are in the return ratio. The output device is wide (weak inversion) so that its gm is well above the bias loop's.
      - loop at every corner; a hand-run 0.2 mV input step settled without overshoot on VREF at tt, slow_cold and fast_hot
+   * - D1
+     - The extraction writes each npn13G2 with its geometry only, so the schematic's selft=0 does not reach the extracted core, and the kit's thermal node that stalled Newton comes back there.
+     - Breaks agreement between the views
+     - selft=0 is dropped from the schematic, so both views simulate with the kit's self-heating. Every testbench powers up by a transient. Newton seeded from a transient still met nan in the thermal nodes once (psrr, tt, extracted), so psrr is measured in a transient (doc/notes/operating_point.md).
+     - Every row, on the schematic and the extracted core
+   * - D2
+     - An ideal PTAT term in the model misses the card's VBE difference by about 1 mV at 85 C, which R2/R0 turns into about 5 mV of VREF.
+     - Breaks model_agreement
+     - Not built yet. The model will take VBE of a Q1 and a Q2 unit against temperature from block simulations.
+     - Listed in signoff/pending
+   * - D3
+     - VREF moves only 1 to 3 mV over temperature, so a model frozen at 27 C passes the 3 mV agreement row.
+     - Hides a dead temperature input
+     - Not built yet. A project row will hold the model's IBIAS within 0.5 % of the transistors', with a planted model fault that holds the temperature at 27 C.
+     - Listed in signoff/pending
+   * - D4
+     - A tap-ratio difference of 0.1 % between the va and vb dividers acts as an offset proportional to VBE, about 0.5 % of VREF and 15 ppm/C, and no simulated row sees a layout gradient.
+     - Breaks vref_corners and drift on silicon
+     - The four half-dividers share one common centroid in the resistor array and both sides are chained in the same direction. R0 and R2 are spread over the same span. The taps run as a pair along the channel under the bottom row. The layout script prints each group's centroid offset.
+     - centroid_bipolars, centroid_sources, centroid_dividers, centroid_r0_r2 (signoff/sbgr_core.toml)
+   * - D5
+     - One violating and one clean layout, each with a single shape, pass a rule script that reports the first distance or halves every distance.
+     - Hides a broken rule measurement
+     - The tests of layout/rules.py place N+ areas at 12 and 24 um from the tie in both orders (24.0 um expected), at 19.9 and 20.1 um, and spacing cases just either side of every width, run and spacing threshold.
+     - tests/test_rules.py; lub_distance and wide_metal_spacing
+   * - F1
+     - Drift over the 30 mismatch samples reached 130.7 ppm/C (sample 7) against the 100 ppm/C stretch row. Mismatch on one group at a time showed the bipolars setting the slope spread (19.3 of 20.1 uV/K).
+     - Misses the drift_mismatch stretch row
+     - The bipolar array is 16:128 in a 12 by 12 array inside a dummy ring, which lowers the spread of the Q1 to Q2 area ratio by a factor of 0.71 (doc/notes/drift_mismatch.md).
+     - drift_mismatch and vref_sigma
+   * - F2
+     - Drift at fast_hot was 33 to 35 ppm/C, most of it from above 60 C, against a 30 ppm/C target.
+     - Costs drift margin
+     - The amplifier's mirror load is 4/10 um, so its VSG is close to the output device's and the first stage's systematic input error changes by 43 uV over temperature instead of 184 uV. The starter's gate leakage on vref was measured at 0.11 mV of the fall and left (doc/notes/hot_drift.md).
+     - drift at every corner
+   * - F3
+     - loop and psrr took their operating point from ngspice's transient fallback, and at a corner crossing that fallback stopped with "timestep too small".
+     - Leaves the ac rows without a figure
+     - loop seeds Newton through nodesets from the end of a power-up transient and prints the difference between the two states. psrr measures a 10 kHz supply tone in a transient (doc/notes/operating_point.md).
+     - phase_margin and psrr at every corner; doc/crossings.md
+   * - F4
+     - Phase margin at fast_hot was 63 degrees and rejection at 10 kHz 44.2 dB at slow_cold, against targets of 65 degrees and 45 dB.
+     - Costs stability and rejection margin
+     - The output sink is doubled and the nulling resistor shortened to 1/70 um. The targets pull against each other, and seven recorded attempts are listed in doc/notes/loop_margins.md. The phase margin target is missed at fast_hot with the core extracted and the rejection target at slow_cold. Both limits are met.
+     - phase_margin and psrr
