@@ -85,6 +85,27 @@ stretch = true
     return config
 
 
+def read_samples(folder, count=30):
+    values = {}
+    for log in sorted(folder.glob("tt_sample_*/run.log")):
+        sample = int(log.parent.name.rsplit("_", 1)[1])
+        found = dict(re.findall(r"^(vref_v|slope_uv_k) = (\S+)$", log.read_text(), re.M))
+        if len(found) != 2:
+            raise SystemExit(f"sample {sample}: figures missing in {log}")
+        values[sample] = (float(found["vref_v"]), float(found["slope_uv_k"]))
+    if len(values) != count:
+        raise SystemExit(f"{folder}: {len(values)} samples of {count}")
+    return values
+
+
+def summary(values):
+    samples = sorted(values)
+    vref = np.array([values[k][0] for k in samples])
+    slope = np.array([values[k][1] for k in samples])
+    worst = samples[int(np.argmax(np.abs(slope)))]
+    return vref.std() / vref.mean() * 100, slope.std(), values[worst][1], worst
+
+
 def run(group, cores):
     folder = ROOT / "build" / "mismatch" / group
     scratch_netlists(group, folder / "circuits")
@@ -93,16 +114,7 @@ def run(group, cores):
     subprocess.run(["signoff", "sim", str(config.relative_to(ROOT)), "slope", "--corner", "tt",
                     "--samples", "30", "-j", str(cores), "--out", str(out.relative_to(ROOT))],
                    cwd=ROOT, check=True, capture_output=True, text=True)
-    values = {}
-    for log in sorted((out / "spec" / "slope").glob("tt_sample_*/run.log")):
-        sample = int(log.parent.name.rsplit("_", 1)[1])
-        found = dict(re.findall(r"^(vref_v|slope_uv_k) = (\S+)$", log.read_text(), re.M))
-        if len(found) != 2:
-            raise SystemExit(f"{group} sample {sample}: figures missing in {log}")
-        values[sample] = (float(found["vref_v"]), float(found["slope_uv_k"]))
-    if len(values) != 30:
-        raise SystemExit(f"{group}: {len(values)} samples of 30")
-    return values
+    return read_samples(out / "spec" / "slope")
 
 
 def main():
@@ -114,11 +126,8 @@ def main():
     print("|---|---|---|---|---|")
     for group in arguments.groups:
         values = run(group, arguments.j)
-        vref = np.array([values[k][0] for k in sorted(values)])
-        slope = np.array([values[k][1] for k in sorted(values)])
-        worst = sorted(values)[int(np.argmax(np.abs(slope)))]
-        print(f"| {group} | {vref.std() / vref.mean() * 100:.2f} | {slope.std():.1f} | "
-              f"{values[worst][1]:.1f} | {worst} |", flush=True)
+        spread, slope_spread, worst_slope, worst = summary(values)
+        print(f"| {group} | {spread:.2f} | {slope_spread:.1f} | {worst_slope:.1f} | {worst} |", flush=True)
         (ROOT / "build" / "mismatch" / group / "samples.txt").write_text(
             "".join(f"{k} {values[k][0]:.6f} {values[k][1]:.3f}\n" for k in sorted(values)))
 
