@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
 """Types out circuits/sbgr_core.spice, the matched core of the sbgr reference.
 
-The core holds hundreds of identical rppd units and 72 npn13G2 units, each its
-own instance so that every one takes its own mismatch draw.  Run it after any
-change of the counts below:  python3 circuits/gen_core.py
+The core holds hundreds of identical rppd units and 144 npn13G2 units, each its
+own instance so that every one takes its own mismatch draw.  layout/sbgr_core.py
+draws the core from the same counts.  Run it after any change of the counts
+below:  python3 circuits/gen_core.py
 """
 from pathlib import Path
 
