@@ -24,11 +24,11 @@ xml2 o1 d1 vdd vdd sg13_lv_pmos w=4u l=10u
 
 * output stage
 xmo gate o1 vdd vdd sg13_lv_pmos w=20u l=2u               ; weak inversion, gm well above the self-bias feedback
-xmno gate nbias vss vss sg13_lv_nmos w=7.5u l=60u         ; 1 ua sink, raises the output pole for phase margin at fast_hot
+xmno gate nbias vss vss sg13_lv_nmos w=3.75u l=60u        ; 0.5 ua sink; a stronger one feeds the self-bias loop and relaxes at en start
 
 * miller compensation between two nodes that both follow vdd
-xcc o1 cz cap_cmim w=50u l=50u
-xrz cz gate vss rhigh w=1u l=70u             ; about 95 kohm, lhp zero lifts the phase at crossing; longer cuts the gain margin at slow_cold
+xcc o1 cz cap_cmim w=60u l=60u                         ; crossing near 70 khz at fast_hot for phase margin
+xrz cz gate vss rhigh w=1u l=85u             ; lhp zero lifts the phase at crossing; longer cuts the gain margin at slow_cold
 
 * power-down and start-up hold
 xmen1 o1 en vdd vdd sg13_lv_pmos w=0.5u l=0.5u
