@@ -115,5 +115,10 @@ The plan was worked through case by case before design, again after a second rea
    * - F4
      - Phase margin at fast_hot was 63 degrees and rejection at 10 kHz 44.2 dB at slow_cold, against targets of 65 degrees and 45 dB.
      - Costs stability and rejection margin
-     - The output sink is doubled and the nulling resistor shortened to 1/70 um. The targets pull against each other, and seven recorded attempts are listed in doc/notes/loop_margins.md. The phase margin target is missed at fast_hot with the core extracted and the rejection target at slow_cold. Both limits are met.
+     - Cc grows to 60 by 60 um, which lowers the crossing at fast_hot to about 70 kHz. The targets pull against each other, and every recorded attempt is listed in doc/notes/loop_margins.md. The phase margin target is missed at fast_hot with the core extracted and the rejection target at slow_cold. Both limits are met.
      - phase_margin and psrr
+   * - F5
+     - With a doubled output sink, the start from en at pins 0000 with ss transistors, bcs passives, 85 C and 1.32 V did not settle: VREF swung between 0.5 and 1.2 V, because the sink follows the core current through nbias, deepens the overshoot while the starter holds the output stage off, and the undershoot then falls below the release.
+     - Breaks en_start_time at a corner crossing
+     - The output sink stays at 0.5 uA and the phase margin comes from Cc instead.
+     - en_start at every crossing (doc/crossings.md)

@@ -28,10 +28,10 @@ The array is 16:128, in a 12 by 12 array inside a ring of dummies. The ratio's s
 
 The sigma(VREF)/VREF target of 1.0 % is not met in the proxy runs, and the amplifier is now its largest part. Two more attempts were recorded, each on the schematic over the same 30 samples.
 
-| attempt | change | sigma(VREF)/VREF (%) | worst slope (uV/K) | phase margin at fast_hot (deg) | kept |
+| attempt | change | sigma(VREF)/VREF (%) | worst slope (uV/K) | phase margin at fast_hot, schematic (deg) | kept |
 |---|---|---|---|---|---|
 | 1 | bipolars 16:128, R0 25 units | 1.04 | 34.1 | 66.5 | yes |
 | 2 | input pair 48/4 um (was 32/4 um) | 1.005 | 34.3 | 63.7 | no |
 | 3 | tail 4/12 um and folding sinks 3.5/60 um, so the pair carries more of the sinks' current | 0.96 | 34.3 | 60.5 | no |
 
-The third meets the target by 0.04 %, about a third of the 30-sample figure's own uncertainty, and costs 6 degrees of phase margin at fast_hot, where the 65 degree target is already short (loop_margins.md). Neither change was kept. The sign-off run's figures for vref_sigma and drift_mismatch, with the core extracted, are in the README.
+The phase margins were taken with the amplifier of that time, whose output sink was doubled (loop_margins.md). The third attempt meets the target by 0.04 %, about a third of the 30-sample figure's own uncertainty, and costs 6 degrees of phase margin at fast_hot, where the 65 degree target is already short (loop_margins.md). Neither change was kept. The sign-off run's figures for vref_sigma and drift_mismatch, with the core extracted, are in the README.

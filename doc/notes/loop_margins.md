@@ -19,6 +19,14 @@ Every run below is a hand run of the schematic through `signoff sim` on a scratc
 
 The corners are given in the order tt, slow_cold, fast_hot, and a dash marks a corner that was not run. Rejection was read from an ac analysis in every row. The psrr testbench now takes it from a transient instead, and the two agree within 0.01 dB (operating_point.md).
 
+The doubled output sink with the 1/70 um resistor was kept at first. The crossing run on the drawn core then showed two faults with it. At ss transistors with bcs passives, 85 C and 1.32 V, the start from en at pins 0000 did not settle: VREF swung between 0.5 and 1.2 V with a period of about 30 us and was still swinging at 100 us. The stronger sink is biased from nbias, which follows the core current, so while the starter holds the output stage off it pulls the gate net down harder, the core overshoots further, and the following undershoot falls below the starter's release near 0.5 V, which starts the cycle again. At ff transistors with bcs passives, -40 C and 1.08 V the phase margin was 54.7 degrees, under the 55 degree limit. The output sink went back to 3.75/60 um and the compensation was moved instead. These runs were made with the core extracted, through scratch copies of the crossing configuration.
+
+| amplifier | phase margin at fast_hot (deg) | at ff, bcs, -40 C, 1.08 V (deg) | rejection at slow_cold (dB) | en start at ss, bcs, 85 C, 1.32 V, pins 0000 | kept |
+|---|---|---|---|---|---|
+| output sink doubled, resistor 1/70 um, Cc 50 by 50 um | 61.3 | 54.7 | 44.6 | swings, 94.9 us to the last entry into the band | no |
+| output sink 3.75/60 um, resistor 1/85 um, Cc 55 by 55 um | 59.7 | 58.9 | 44.5 | 17.8 us | no |
+| output sink 3.75/60 um, resistor 1/85 um, Cc 60 by 60 um | 63.6 | 66.1 | 44.0 | 19.4 us | yes |
+
 ## Result
 
-The amplifier keeps the doubled output sink (7.5/60 um, 1 uA, which raises the output pole) and a nulling resistor of 1/70 um (about 95 kOhm). This costs 0.5 uA of supply current. On the schematic every corner has at least 66.5 degrees and 8.4 dB of gain margin. With the core extracted the sign-off run gives lower phase margin at fast_hot (see the README), so the 65 degree target is missed there, and the 45 dB rejection target is missed at slow_cold in every attempt that kept its margins. Both limits are met with margin. A higher rejection at 10 kHz without a higher crossing frequency would need a lower supply coupling into the core, which was not tried.
+The amplifier keeps its 0.5 uA output sink and its 1/85 um nulling resistor, and Cc grows to 60 by 60 um, which moves the crossing at fast_hot from about 100 to 70 kHz. Both limits are met with margin at the three corners and at the crossings (doc/crossings.md). The 65 degree target is missed at fast_hot with the core extracted, and the 45 dB rejection target at slow_cold, because the lower crossing frequency leaves less loop gain at 10 kHz. A higher rejection at 10 kHz without a higher crossing frequency would need a lower supply coupling into the core, which was not tried. The figures at every corner are those of the sign-off run that the README names.
