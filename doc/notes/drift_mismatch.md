@@ -34,4 +34,8 @@ The sigma(VREF)/VREF target of 1.0 % is not met in the proxy runs, and the ampli
 | 2 | input pair 48/4 um (was 32/4 um) | 1.005 | 34.3 | 63.7 | no |
 | 3 | tail 4/12 um and folding sinks 3.5/60 um, so the pair carries more of the sinks' current | 0.96 | 34.3 | 60.5 | no |
 
-The phase margins were taken with the amplifier of that time, whose output sink was doubled (loop_margins.md). The third attempt meets the target by 0.04 %, about a third of the 30-sample figure's own uncertainty, and costs 6 degrees of phase margin at fast_hot, where the 65 degree target is already short (loop_margins.md). Neither change was kept. The sign-off run's figures for vref_sigma and drift_mismatch, with the core extracted, are in the README.
+The phase margins were taken with the amplifier of that time, whose output sink was doubled (loop_margins.md). The third attempt meets the target by 0.04 %, about a third of the 30-sample figure's own uncertainty, and costs 6 degrees of phase margin at fast_hot, where the 65 degree target is already short (loop_margins.md). Neither change was kept.
+
+## Sign-off figures
+
+The `.ci/run` of commit b255323 ran both mismatch rows with the core extracted. drift_mismatch gave 3.7 to 77.8 ppm/C (sample 13 worst), so every sample is under 100 ppm/C and the stretch row is met. vref_sigma gave 1.26 %, under the 2 % limit and above the 1.0 % target. The extracted netlist lists its devices in another order than the schematic, so the same seeds give other draws, and the 30-sample figure of 1.04 % on the schematic and 1.26 % on the extracted core differ by about twice the figure's own uncertainty of 0.13 to 0.17 %. The 1.0 % target stays missed with the best figure of 1.26 % from the sign-off run.

@@ -19,4 +19,4 @@ The starter's gate leakage on vref costs 0.26 mV at 27 C and 0.38 mV at 85 C, so
 
 ## Fix
 
-The mirror load is 4/10 um, which brings its VSG within about 0.1 V of the output device's and cuts the change of the input error over temperature from 184 to 43 uV. 6/10 um cut it further, but its gate capacitance cost 6 degrees of phase margin at fast_hot, against 3.7 degrees for 4/10 um (the phase margin is restored as described in loop_margins.md). The starter was left as it is. With the other changes of this revision (16:128 bipolars, R0 of 25 units), the drift testbench at fast_hot with the core extracted gives 2.1 ppm/C, VREF 0.59981 to 0.59997 V (`signoff sim signoff/sbgr.toml drift --corner fast_hot`). The figures at every corner are those of the sign-off run that the README names.
+The mirror load is 4/10 um, which brings its VSG within about 0.1 V of the output device's and cuts the change of the input error over temperature from 184 to 43 uV. 6/10 um cut it further, but its gate capacitance cost 6 degrees of phase margin at fast_hot, against 3.7 degrees for 4/10 um (the phase margin is restored as described in loop_margins.md). The starter was left as it is. With the other changes of this revision (16:128 bipolars, R0 of 25 units, Cc of 60 by 60 um), the `.ci/run` of commit b255323 gave 6.8, 23.6 and 8.4 ppm/C at tt, slow_cold and fast_hot with the core extracted, so every corner is under the 30 ppm/C target.
