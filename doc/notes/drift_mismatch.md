@@ -38,4 +38,4 @@ The phase margins were taken with the amplifier of that time, whose output sink 
 
 ## Sign-off figures
 
-The `.ci/run` of commit b255323 ran both mismatch rows with the core extracted. drift_mismatch gave 3.7 to 77.8 ppm/C (sample 13 worst), so every sample is under 100 ppm/C and the stretch row is met. vref_sigma gave 1.26 %, under the 2 % limit and above the 1.0 % target. The extracted netlist lists its devices in another order than the schematic, so the same seeds give other draws, and the 30-sample figure of 1.04 % on the schematic and 1.26 % on the extracted core differ by about twice the figure's own uncertainty of 0.13 to 0.17 %. The 1.0 % target stays missed with the best figure of 1.26 % from the sign-off run.
+The `.ci/run` of commit b255323 ran both mismatch rows with the core extracted. drift_mismatch gave 3.7 to 77.8 ppm/C (sample 13 worst), so every sample is under 100 ppm/C and the stretch row is met. vref_sigma gave 1.26 %, under the 2 % limit and above the 1.0 % target. The extracted netlist lists its devices in another order than the schematic, so the same seeds give other draws, and the 30-sample figures of 1.04 % on the schematic and 1.26 % on the extracted core differ by about one standard error of their difference (0.21 %, from the 13 % relative uncertainty of a 30-sample sigma). The 1.0 % target stays missed with the best figure of 1.26 % from the sign-off run.
