@@ -75,7 +75,7 @@ The plan was worked through case by case before design, again after a second rea
    * - D1
      - The extraction writes each npn13G2 with its geometry only, so the schematic's selft=0 does not reach the extracted core, and the kit's thermal node that stalled Newton comes back there.
      - Breaks agreement between the views
-     - selft=0 is dropped from the schematic, so both views simulate with the kit's self-heating. Every testbench powers up by a transient. Newton seeded from a transient still met nan in the thermal nodes once (psrr, tt, extracted), so psrr is measured in a transient (doc/notes/operating_point.md).
+     - selft=0 is dropped from the schematic, so both views simulate with the kit's self-heating. Every testbench powers up by a transient. Newton seeded from a transient still met nan in the thermal nodes (psrr at tt, extracted) or crawled past the time limit (loop at two hot crossings), so psrr and loop are measured in transients too (doc/notes/operating_point.md).
      - Every row, on the schematic and the extracted core
    * - D2
      - An ideal PTAT term in the model misses the card's VBE difference by about 1 mV at 85 C, which R2/R0 turns into about 5 mV of VREF.

@@ -94,4 +94,4 @@ The en_start deck (en step on a settled supply, code 1000) was run on the full s
 
 ## Not run
 
-The sign-off rows are run by the sign-off configuration, and the crossings by their own run. No mismatch run was made at the skewed corners. There is no layout yet.
+The sign-off rows are run by the sign-off configuration, and the crossings by their own run. No mismatch run was made at the skewed corners. The starter is simulated as a schematic, because only the core is drawn.
