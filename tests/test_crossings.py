@@ -234,3 +234,9 @@ def test_netlists_used(tmp_path):
         write_values(folder / "values.csv", f"vref_corners,{crossing},0.6,V,{netlist}")
     assert crossings.netlists_used(tmp_path) == ["an unnamed netlist", "schematic"]
     assert crossings.netlists_used(tmp_path / "none") == []
+
+
+def test_same_inputs_needs_two_clean_commits():
+    assert crossings.same_inputs("commit HEAD", "commit HEAD")
+    assert not crossings.same_inputs("commit HEAD", "commit HEAD with uncommitted changes to circuits/sbgr.spice")
+    assert not crossings.same_inputs("an unknown revision", "commit HEAD")

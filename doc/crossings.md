@@ -4,7 +4,7 @@
 
 The sign-off corners pair the slow transistors with the low supply and cold (slow_cold) and the fast ones with the high supply and heat (fast_hot). The crossings below pair them the other ways that the specification's ranges allow. Each is run once, outside CI, on the shortest testbenches of each block: op, startup, en_start (pins 0000 and 1111), loop and psrr for the whole reference, start_window for the starter and trim_switch for the trim switches. The limits are those of the sign-off rows for the same figures.
 
-The figures come from `signoff sim` starting on commit 8f080fc and ending on commit 49bd259, so the runs saw more than one state, netlist: schematic. `make crossings` first writes build/crossings/sbgr_crossings.toml from signoff/sbgr.toml (its library, simulator options, testbenches and rows, with the crossings as corners), and each command in the table reruns one line from there.
+The figures come from `signoff sim` on commit 9edd2f5, and the later commits up to f7e8dc0 changed no circuit, testbench, measurement, layout or sign-off file, netlist: schematic as signoff labels it, with sbgr_core drawn and extracted and the other blocks as schematics. `make crossings` first writes build/crossings/sbgr_crossings.toml from signoff/sbgr.toml (its library, simulator options, testbenches and rows, with the crossings as corners), and each command in the table reruns one line from there.
 
 ## Crossings
 
@@ -31,192 +31,190 @@ The skewed transistor corners (sf, fs) keep typical passives and bipolars, so th
 
 ## Results
 
-Of 176 rows, 172 were met, 4 missed and 0 failed to run.
+Of 176 rows, 174 were met, 2 missed and 0 failed to run.
 
 | crossing | bench | figure | value | limit | result |
 |---|---|---|---|---|---|
-| ff_cold_low | loop | pm_deg | 54.71 deg | at least 55 deg | missed |
 | sf_cold_high | start_window | release_v | 0.554 V | 0.37 to 0.545 V | missed |
 | fs_hot_low | start_window | release_v | 0.354 V | 0.37 to 0.545 V | missed |
-| ss_bcs_hot_high | en_start code=0 | time_us | 94.91 us | at most 50 us | missed |
 
 Every row:
 
 | crossing | bench | figure | value | limit | result | command |
 |---|---|---|---|---|---|---|
-| ss_cold_high | op | vref_v | 0.6039 V | 0.582 to 0.618 V | met | `signoff sim build/crossings/sbgr_crossings.toml op --corner ss_cold_high --out build/crossings/ss_cold_high/op -j 1 --samples 0` |
-| ss_cold_high | startup | time_us | 13.51 us | at most 50 us | met | `signoff sim build/crossings/sbgr_crossings.toml startup --corner ss_cold_high --out build/crossings/ss_cold_high/startup -j 1 --samples 0` |
-| ss_cold_high | startup | vref_v | 0.6039 V | 0.582 to 0.618 V | met | `signoff sim build/crossings/sbgr_crossings.toml startup --corner ss_cold_high --out build/crossings/ss_cold_high/startup -j 1 --samples 0` |
-| ss_cold_high | en_start code=0 | time_us | 14.2 us | at most 50 us | met | `signoff sim build/crossings/sbgr_crossings.toml en_start --corner ss_cold_high --out build/crossings/ss_cold_high/en_start_code0 -j 1 --samples 0 --at code=0` |
-| ss_cold_high | en_start code=0 | vref_v | 0.5655 V | 0.52 to 0.68 V | met | `signoff sim build/crossings/sbgr_crossings.toml en_start --corner ss_cold_high --out build/crossings/ss_cold_high/en_start_code0 -j 1 --samples 0 --at code=0` |
-| ss_cold_high | en_start code=15 | time_us | 10.21 us | at most 50 us | met | `signoff sim build/crossings/sbgr_crossings.toml en_start --corner ss_cold_high --out build/crossings/ss_cold_high/en_start_code15 -j 1 --samples 0 --at code=15` |
-| ss_cold_high | en_start code=15 | vref_v | 0.6374 V | 0.52 to 0.68 V | met | `signoff sim build/crossings/sbgr_crossings.toml en_start --corner ss_cold_high --out build/crossings/ss_cold_high/en_start_code15 -j 1 --samples 0 --at code=15` |
-| ss_cold_high | loop | pm_deg | 71.91 deg | at least 55 deg | met | `signoff sim build/crossings/sbgr_crossings.toml loop --corner ss_cold_high --out build/crossings/ss_cold_high/loop -j 1 --samples 0` |
-| ss_cold_high | psrr | psrr_db | 46.31 dB | at least 34 dB | met | `signoff sim build/crossings/sbgr_crossings.toml psrr --corner ss_cold_high --out build/crossings/ss_cold_high/psrr -j 1 --samples 0` |
+| ss_cold_high | op | vref_v | 0.6036 V | 0.582 to 0.618 V | met | `signoff sim build/crossings/sbgr_crossings.toml op --corner ss_cold_high --out build/crossings/ss_cold_high/op -j 1 --samples 0` |
+| ss_cold_high | startup | time_us | 11.76 us | at most 50 us | met | `signoff sim build/crossings/sbgr_crossings.toml startup --corner ss_cold_high --out build/crossings/ss_cold_high/startup -j 1 --samples 0` |
+| ss_cold_high | startup | vref_v | 0.6036 V | 0.582 to 0.618 V | met | `signoff sim build/crossings/sbgr_crossings.toml startup --corner ss_cold_high --out build/crossings/ss_cold_high/startup -j 1 --samples 0` |
+| ss_cold_high | en_start code=0 | time_us | 11.85 us | at most 50 us | met | `signoff sim build/crossings/sbgr_crossings.toml en_start --corner ss_cold_high --out build/crossings/ss_cold_high/en_start_code0 -j 1 --samples 0 --at code=0` |
+| ss_cold_high | en_start code=0 | vref_v | 0.5652 V | 0.52 to 0.68 V | met | `signoff sim build/crossings/sbgr_crossings.toml en_start --corner ss_cold_high --out build/crossings/ss_cold_high/en_start_code0 -j 1 --samples 0 --at code=0` |
+| ss_cold_high | en_start code=15 | time_us | 12.44 us | at most 50 us | met | `signoff sim build/crossings/sbgr_crossings.toml en_start --corner ss_cold_high --out build/crossings/ss_cold_high/en_start_code15 -j 1 --samples 0 --at code=15` |
+| ss_cold_high | en_start code=15 | vref_v | 0.637 V | 0.52 to 0.68 V | met | `signoff sim build/crossings/sbgr_crossings.toml en_start --corner ss_cold_high --out build/crossings/ss_cold_high/en_start_code15 -j 1 --samples 0 --at code=15` |
+| ss_cold_high | loop | pm_deg | 84.1 deg | at least 55 deg | met | `signoff sim build/crossings/sbgr_crossings.toml loop --corner ss_cold_high --out build/crossings/ss_cold_high/loop -j 1 --samples 0` |
+| ss_cold_high | psrr | psrr_db | 45.56 dB | at least 34 dB | met | `signoff sim build/crossings/sbgr_crossings.toml psrr --corner ss_cold_high --out build/crossings/ss_cold_high/psrr -j 1 --samples 0` |
 | ss_cold_high | start_window | release_v | 0.53 V | 0.37 to 0.545 V | met | `signoff sim build/crossings/sbgr_crossings.toml start_window --corner ss_cold_high --out build/crossings/ss_cold_high/start_window -j 1 --samples 0` |
 | ss_cold_high | trim_switch | ron_ohm | 84.65 Ohm | at most 300 Ohm | met | `signoff sim build/crossings/sbgr_crossings.toml trim_switch --corner ss_cold_high --out build/crossings/ss_cold_high/trim_switch -j 1 --samples 0` |
-| ss_hot_low | op | vref_v | 0.6058 V | 0.582 to 0.618 V | met | `signoff sim build/crossings/sbgr_crossings.toml op --corner ss_hot_low --out build/crossings/ss_hot_low/op -j 1 --samples 0` |
-| ss_hot_low | startup | time_us | 22.21 us | at most 50 us | met | `signoff sim build/crossings/sbgr_crossings.toml startup --corner ss_hot_low --out build/crossings/ss_hot_low/startup -j 1 --samples 0` |
-| ss_hot_low | startup | vref_v | 0.6058 V | 0.582 to 0.618 V | met | `signoff sim build/crossings/sbgr_crossings.toml startup --corner ss_hot_low --out build/crossings/ss_hot_low/startup -j 1 --samples 0` |
-| ss_hot_low | en_start code=0 | time_us | 24.72 us | at most 50 us | met | `signoff sim build/crossings/sbgr_crossings.toml en_start --corner ss_hot_low --out build/crossings/ss_hot_low/en_start_code0 -j 1 --samples 0 --at code=0` |
-| ss_hot_low | en_start code=0 | vref_v | 0.5674 V | 0.52 to 0.68 V | met | `signoff sim build/crossings/sbgr_crossings.toml en_start --corner ss_hot_low --out build/crossings/ss_hot_low/en_start_code0 -j 1 --samples 0 --at code=0` |
-| ss_hot_low | en_start code=15 | time_us | 25.04 us | at most 50 us | met | `signoff sim build/crossings/sbgr_crossings.toml en_start --corner ss_hot_low --out build/crossings/ss_hot_low/en_start_code15 -j 1 --samples 0 --at code=15` |
-| ss_hot_low | en_start code=15 | vref_v | 0.6391 V | 0.52 to 0.68 V | met | `signoff sim build/crossings/sbgr_crossings.toml en_start --corner ss_hot_low --out build/crossings/ss_hot_low/en_start_code15 -j 1 --samples 0 --at code=15` |
-| ss_hot_low | loop | pm_deg | 70.32 deg | at least 55 deg | met | `signoff sim build/crossings/sbgr_crossings.toml loop --corner ss_hot_low --out build/crossings/ss_hot_low/loop -j 1 --samples 0` |
-| ss_hot_low | psrr | psrr_db | 43.83 dB | at least 34 dB | met | `signoff sim build/crossings/sbgr_crossings.toml psrr --corner ss_hot_low --out build/crossings/ss_hot_low/psrr -j 1 --samples 0` |
+| ss_hot_low | op | vref_v | 0.6052 V | 0.582 to 0.618 V | met | `signoff sim build/crossings/sbgr_crossings.toml op --corner ss_hot_low --out build/crossings/ss_hot_low/op -j 1 --samples 0` |
+| ss_hot_low | startup | time_us | 22.14 us | at most 50 us | met | `signoff sim build/crossings/sbgr_crossings.toml startup --corner ss_hot_low --out build/crossings/ss_hot_low/startup -j 1 --samples 0` |
+| ss_hot_low | startup | vref_v | 0.6052 V | 0.582 to 0.618 V | met | `signoff sim build/crossings/sbgr_crossings.toml startup --corner ss_hot_low --out build/crossings/ss_hot_low/startup -j 1 --samples 0` |
+| ss_hot_low | en_start code=0 | time_us | 24.63 us | at most 50 us | met | `signoff sim build/crossings/sbgr_crossings.toml en_start --corner ss_hot_low --out build/crossings/ss_hot_low/en_start_code0 -j 1 --samples 0 --at code=0` |
+| ss_hot_low | en_start code=0 | vref_v | 0.5669 V | 0.52 to 0.68 V | met | `signoff sim build/crossings/sbgr_crossings.toml en_start --corner ss_hot_low --out build/crossings/ss_hot_low/en_start_code0 -j 1 --samples 0 --at code=0` |
+| ss_hot_low | en_start code=15 | time_us | 24.82 us | at most 50 us | met | `signoff sim build/crossings/sbgr_crossings.toml en_start --corner ss_hot_low --out build/crossings/ss_hot_low/en_start_code15 -j 1 --samples 0 --at code=15` |
+| ss_hot_low | en_start code=15 | vref_v | 0.6385 V | 0.52 to 0.68 V | met | `signoff sim build/crossings/sbgr_crossings.toml en_start --corner ss_hot_low --out build/crossings/ss_hot_low/en_start_code15 -j 1 --samples 0 --at code=15` |
+| ss_hot_low | loop | pm_deg | 70.72 deg | at least 55 deg | met | `signoff sim build/crossings/sbgr_crossings.toml loop --corner ss_hot_low --out build/crossings/ss_hot_low/loop -j 1 --samples 0` |
+| ss_hot_low | psrr | psrr_db | 42.53 dB | at least 34 dB | met | `signoff sim build/crossings/sbgr_crossings.toml psrr --corner ss_hot_low --out build/crossings/ss_hot_low/psrr -j 1 --samples 0` |
 | ss_hot_low | start_window | release_v | 0.401 V | 0.37 to 0.545 V | met | `signoff sim build/crossings/sbgr_crossings.toml start_window --corner ss_hot_low --out build/crossings/ss_hot_low/start_window -j 1 --samples 0` |
 | ss_hot_low | trim_switch | ron_ohm | 213.9 Ohm | at most 300 Ohm | met | `signoff sim build/crossings/sbgr_crossings.toml trim_switch --corner ss_hot_low --out build/crossings/ss_hot_low/trim_switch -j 1 --samples 0` |
-| ff_cold_low | op | vref_v | 0.6001 V | 0.582 to 0.618 V | met | `signoff sim build/crossings/sbgr_crossings.toml op --corner ff_cold_low --out build/crossings/ff_cold_low/op -j 1 --samples 0` |
-| ff_cold_low | startup | time_us | 8.578 us | at most 50 us | met | `signoff sim build/crossings/sbgr_crossings.toml startup --corner ff_cold_low --out build/crossings/ff_cold_low/startup -j 1 --samples 0` |
-| ff_cold_low | startup | vref_v | 0.6001 V | 0.582 to 0.618 V | met | `signoff sim build/crossings/sbgr_crossings.toml startup --corner ff_cold_low --out build/crossings/ff_cold_low/startup -j 1 --samples 0` |
-| ff_cold_low | en_start code=0 | time_us | 11.77 us | at most 50 us | met | `signoff sim build/crossings/sbgr_crossings.toml en_start --corner ff_cold_low --out build/crossings/ff_cold_low/en_start_code0 -j 1 --samples 0 --at code=0` |
-| ff_cold_low | en_start code=0 | vref_v | 0.5622 V | 0.52 to 0.68 V | met | `signoff sim build/crossings/sbgr_crossings.toml en_start --corner ff_cold_low --out build/crossings/ff_cold_low/en_start_code0 -j 1 --samples 0 --at code=0` |
-| ff_cold_low | en_start code=15 | time_us | 11.78 us | at most 50 us | met | `signoff sim build/crossings/sbgr_crossings.toml en_start --corner ff_cold_low --out build/crossings/ff_cold_low/en_start_code15 -j 1 --samples 0 --at code=15` |
-| ff_cold_low | en_start code=15 | vref_v | 0.6331 V | 0.52 to 0.68 V | met | `signoff sim build/crossings/sbgr_crossings.toml en_start --corner ff_cold_low --out build/crossings/ff_cold_low/en_start_code15 -j 1 --samples 0 --at code=15` |
-| ff_cold_low | loop | pm_deg | 54.71 deg | at least 55 deg | missed | `signoff sim build/crossings/sbgr_crossings.toml loop --corner ff_cold_low --out build/crossings/ff_cold_low/loop -j 1 --samples 0` |
-| ff_cold_low | psrr | psrr_db | 45.57 dB | at least 34 dB | met | `signoff sim build/crossings/sbgr_crossings.toml psrr --corner ff_cold_low --out build/crossings/ff_cold_low/psrr -j 1 --samples 0` |
+| ff_cold_low | op | vref_v | 0.5997 V | 0.582 to 0.618 V | met | `signoff sim build/crossings/sbgr_crossings.toml op --corner ff_cold_low --out build/crossings/ff_cold_low/op -j 1 --samples 0` |
+| ff_cold_low | startup | time_us | 6.249 us | at most 50 us | met | `signoff sim build/crossings/sbgr_crossings.toml startup --corner ff_cold_low --out build/crossings/ff_cold_low/startup -j 1 --samples 0` |
+| ff_cold_low | startup | vref_v | 0.5997 V | 0.582 to 0.618 V | met | `signoff sim build/crossings/sbgr_crossings.toml startup --corner ff_cold_low --out build/crossings/ff_cold_low/startup -j 1 --samples 0` |
+| ff_cold_low | en_start code=0 | time_us | 8.734 us | at most 50 us | met | `signoff sim build/crossings/sbgr_crossings.toml en_start --corner ff_cold_low --out build/crossings/ff_cold_low/en_start_code0 -j 1 --samples 0 --at code=0` |
+| ff_cold_low | en_start code=0 | vref_v | 0.5618 V | 0.52 to 0.68 V | met | `signoff sim build/crossings/sbgr_crossings.toml en_start --corner ff_cold_low --out build/crossings/ff_cold_low/en_start_code0 -j 1 --samples 0 --at code=0` |
+| ff_cold_low | en_start code=15 | time_us | 8.997 us | at most 50 us | met | `signoff sim build/crossings/sbgr_crossings.toml en_start --corner ff_cold_low --out build/crossings/ff_cold_low/en_start_code15 -j 1 --samples 0 --at code=15` |
+| ff_cold_low | en_start code=15 | vref_v | 0.6327 V | 0.52 to 0.68 V | met | `signoff sim build/crossings/sbgr_crossings.toml en_start --corner ff_cold_low --out build/crossings/ff_cold_low/en_start_code15 -j 1 --samples 0 --at code=15` |
+| ff_cold_low | loop | pm_deg | 66.13 deg | at least 55 deg | met | `signoff sim build/crossings/sbgr_crossings.toml loop --corner ff_cold_low --out build/crossings/ff_cold_low/loop -j 1 --samples 0` |
+| ff_cold_low | psrr | psrr_db | 45.07 dB | at least 34 dB | met | `signoff sim build/crossings/sbgr_crossings.toml psrr --corner ff_cold_low --out build/crossings/ff_cold_low/psrr -j 1 --samples 0` |
 | ff_cold_low | start_window | release_v | 0.408 V | 0.37 to 0.545 V | met | `signoff sim build/crossings/sbgr_crossings.toml start_window --corner ff_cold_low --out build/crossings/ff_cold_low/start_window -j 1 --samples 0` |
 | ff_cold_low | trim_switch | ron_ohm | 95.05 Ohm | at most 300 Ohm | met | `signoff sim build/crossings/sbgr_crossings.toml trim_switch --corner ff_cold_low --out build/crossings/ff_cold_low/trim_switch -j 1 --samples 0` |
-| ff_hot_low | op | vref_v | 0.5995 V | 0.582 to 0.618 V | met | `signoff sim build/crossings/sbgr_crossings.toml op --corner ff_hot_low --out build/crossings/ff_hot_low/op -j 1 --samples 0` |
-| ff_hot_low | startup | time_us | 16.42 us | at most 50 us | met | `signoff sim build/crossings/sbgr_crossings.toml startup --corner ff_hot_low --out build/crossings/ff_hot_low/startup -j 1 --samples 0` |
-| ff_hot_low | startup | vref_v | 0.5995 V | 0.582 to 0.618 V | met | `signoff sim build/crossings/sbgr_crossings.toml startup --corner ff_hot_low --out build/crossings/ff_hot_low/startup -j 1 --samples 0` |
-| ff_hot_low | en_start code=0 | time_us | 19.59 us | at most 50 us | met | `signoff sim build/crossings/sbgr_crossings.toml en_start --corner ff_hot_low --out build/crossings/ff_hot_low/en_start_code0 -j 1 --samples 0 --at code=0` |
-| ff_hot_low | en_start code=0 | vref_v | 0.5616 V | 0.52 to 0.68 V | met | `signoff sim build/crossings/sbgr_crossings.toml en_start --corner ff_hot_low --out build/crossings/ff_hot_low/en_start_code0 -j 1 --samples 0 --at code=0` |
-| ff_hot_low | en_start code=15 | time_us | 19.92 us | at most 50 us | met | `signoff sim build/crossings/sbgr_crossings.toml en_start --corner ff_hot_low --out build/crossings/ff_hot_low/en_start_code15 -j 1 --samples 0 --at code=15` |
-| ff_hot_low | en_start code=15 | vref_v | 0.6324 V | 0.52 to 0.68 V | met | `signoff sim build/crossings/sbgr_crossings.toml en_start --corner ff_hot_low --out build/crossings/ff_hot_low/en_start_code15 -j 1 --samples 0 --at code=15` |
-| ff_hot_low | loop | pm_deg | 61.23 deg | at least 55 deg | met | `signoff sim build/crossings/sbgr_crossings.toml loop --corner ff_hot_low --out build/crossings/ff_hot_low/loop -j 1 --samples 0` |
-| ff_hot_low | psrr | psrr_db | 44.67 dB | at least 34 dB | met | `signoff sim build/crossings/sbgr_crossings.toml psrr --corner ff_hot_low --out build/crossings/ff_hot_low/psrr -j 1 --samples 0` |
+| ff_hot_low | op | vref_v | 0.5985 V | 0.582 to 0.618 V | met | `signoff sim build/crossings/sbgr_crossings.toml op --corner ff_hot_low --out build/crossings/ff_hot_low/op -j 1 --samples 0` |
+| ff_hot_low | startup | time_us | 16.26 us | at most 50 us | met | `signoff sim build/crossings/sbgr_crossings.toml startup --corner ff_hot_low --out build/crossings/ff_hot_low/startup -j 1 --samples 0` |
+| ff_hot_low | startup | vref_v | 0.5985 V | 0.582 to 0.618 V | met | `signoff sim build/crossings/sbgr_crossings.toml startup --corner ff_hot_low --out build/crossings/ff_hot_low/startup -j 1 --samples 0` |
+| ff_hot_low | en_start code=0 | time_us | 19.16 us | at most 50 us | met | `signoff sim build/crossings/sbgr_crossings.toml en_start --corner ff_hot_low --out build/crossings/ff_hot_low/en_start_code0 -j 1 --samples 0 --at code=0` |
+| ff_hot_low | en_start code=0 | vref_v | 0.5607 V | 0.52 to 0.68 V | met | `signoff sim build/crossings/sbgr_crossings.toml en_start --corner ff_hot_low --out build/crossings/ff_hot_low/en_start_code0 -j 1 --samples 0 --at code=0` |
+| ff_hot_low | en_start code=15 | time_us | 19.38 us | at most 50 us | met | `signoff sim build/crossings/sbgr_crossings.toml en_start --corner ff_hot_low --out build/crossings/ff_hot_low/en_start_code15 -j 1 --samples 0 --at code=15` |
+| ff_hot_low | en_start code=15 | vref_v | 0.6313 V | 0.52 to 0.68 V | met | `signoff sim build/crossings/sbgr_crossings.toml en_start --corner ff_hot_low --out build/crossings/ff_hot_low/en_start_code15 -j 1 --samples 0 --at code=15` |
+| ff_hot_low | loop | pm_deg | 63.37 deg | at least 55 deg | met | `signoff sim build/crossings/sbgr_crossings.toml loop --corner ff_hot_low --out build/crossings/ff_hot_low/loop -j 1 --samples 0` |
+| ff_hot_low | psrr | psrr_db | 43.84 dB | at least 34 dB | met | `signoff sim build/crossings/sbgr_crossings.toml psrr --corner ff_hot_low --out build/crossings/ff_hot_low/psrr -j 1 --samples 0` |
 | ff_hot_low | start_window | release_v | 0.384 V | 0.37 to 0.545 V | met | `signoff sim build/crossings/sbgr_crossings.toml start_window --corner ff_hot_low --out build/crossings/ff_hot_low/start_window -j 1 --samples 0` |
 | ff_hot_low | trim_switch | ron_ohm | 143.7 Ohm | at most 300 Ohm | met | `signoff sim build/crossings/sbgr_crossings.toml trim_switch --corner ff_hot_low --out build/crossings/ff_hot_low/trim_switch -j 1 --samples 0` |
-| sf_cold_low | op | vref_v | 0.6018 V | 0.582 to 0.618 V | met | `signoff sim build/crossings/sbgr_crossings.toml op --corner sf_cold_low --out build/crossings/sf_cold_low/op -j 1 --samples 0` |
-| sf_cold_low | startup | time_us | 10.85 us | at most 50 us | met | `signoff sim build/crossings/sbgr_crossings.toml startup --corner sf_cold_low --out build/crossings/sf_cold_low/startup -j 1 --samples 0` |
-| sf_cold_low | startup | vref_v | 0.6018 V | 0.582 to 0.618 V | met | `signoff sim build/crossings/sbgr_crossings.toml startup --corner sf_cold_low --out build/crossings/sf_cold_low/startup -j 1 --samples 0` |
-| sf_cold_low | en_start code=0 | time_us | 13.32 us | at most 50 us | met | `signoff sim build/crossings/sbgr_crossings.toml en_start --corner sf_cold_low --out build/crossings/sf_cold_low/en_start_code0 -j 1 --samples 0 --at code=0` |
-| sf_cold_low | en_start code=0 | vref_v | 0.5637 V | 0.52 to 0.68 V | met | `signoff sim build/crossings/sbgr_crossings.toml en_start --corner sf_cold_low --out build/crossings/sf_cold_low/en_start_code0 -j 1 --samples 0 --at code=0` |
-| sf_cold_low | en_start code=15 | time_us | 13.19 us | at most 50 us | met | `signoff sim build/crossings/sbgr_crossings.toml en_start --corner sf_cold_low --out build/crossings/sf_cold_low/en_start_code15 -j 1 --samples 0 --at code=15` |
-| sf_cold_low | en_start code=15 | vref_v | 0.6349 V | 0.52 to 0.68 V | met | `signoff sim build/crossings/sbgr_crossings.toml en_start --corner sf_cold_low --out build/crossings/sf_cold_low/en_start_code15 -j 1 --samples 0 --at code=15` |
-| sf_cold_low | loop | pm_deg | 63.96 deg | at least 55 deg | met | `signoff sim build/crossings/sbgr_crossings.toml loop --corner sf_cold_low --out build/crossings/sf_cold_low/loop -j 1 --samples 0` |
-| sf_cold_low | psrr | psrr_db | 44.8 dB | at least 34 dB | met | `signoff sim build/crossings/sbgr_crossings.toml psrr --corner sf_cold_low --out build/crossings/sf_cold_low/psrr -j 1 --samples 0` |
+| sf_cold_low | op | vref_v | 0.6014 V | 0.582 to 0.618 V | met | `signoff sim build/crossings/sbgr_crossings.toml op --corner sf_cold_low --out build/crossings/sf_cold_low/op -j 1 --samples 0` |
+| sf_cold_low | startup | time_us | 8.603 us | at most 50 us | met | `signoff sim build/crossings/sbgr_crossings.toml startup --corner sf_cold_low --out build/crossings/sf_cold_low/startup -j 1 --samples 0` |
+| sf_cold_low | startup | vref_v | 0.6014 V | 0.582 to 0.618 V | met | `signoff sim build/crossings/sbgr_crossings.toml startup --corner sf_cold_low --out build/crossings/sf_cold_low/startup -j 1 --samples 0` |
+| sf_cold_low | en_start code=0 | time_us | 10.6 us | at most 50 us | met | `signoff sim build/crossings/sbgr_crossings.toml en_start --corner sf_cold_low --out build/crossings/sf_cold_low/en_start_code0 -j 1 --samples 0 --at code=0` |
+| sf_cold_low | en_start code=0 | vref_v | 0.5633 V | 0.52 to 0.68 V | met | `signoff sim build/crossings/sbgr_crossings.toml en_start --corner sf_cold_low --out build/crossings/sf_cold_low/en_start_code0 -j 1 --samples 0 --at code=0` |
+| sf_cold_low | en_start code=15 | time_us | 10.96 us | at most 50 us | met | `signoff sim build/crossings/sbgr_crossings.toml en_start --corner sf_cold_low --out build/crossings/sf_cold_low/en_start_code15 -j 1 --samples 0 --at code=15` |
+| sf_cold_low | en_start code=15 | vref_v | 0.6345 V | 0.52 to 0.68 V | met | `signoff sim build/crossings/sbgr_crossings.toml en_start --corner sf_cold_low --out build/crossings/sf_cold_low/en_start_code15 -j 1 --samples 0 --at code=15` |
+| sf_cold_low | loop | pm_deg | 75.69 deg | at least 55 deg | met | `signoff sim build/crossings/sbgr_crossings.toml loop --corner sf_cold_low --out build/crossings/sf_cold_low/loop -j 1 --samples 0` |
+| sf_cold_low | psrr | psrr_db | 44.25 dB | at least 34 dB | met | `signoff sim build/crossings/sbgr_crossings.toml psrr --corner sf_cold_low --out build/crossings/sf_cold_low/psrr -j 1 --samples 0` |
 | sf_cold_low | start_window | release_v | 0.456 V | 0.37 to 0.545 V | met | `signoff sim build/crossings/sbgr_crossings.toml start_window --corner sf_cold_low --out build/crossings/sf_cold_low/start_window -j 1 --samples 0` |
 | sf_cold_low | trim_switch | ron_ohm | 136 Ohm | at most 300 Ohm | met | `signoff sim build/crossings/sbgr_crossings.toml trim_switch --corner sf_cold_low --out build/crossings/sf_cold_low/trim_switch -j 1 --samples 0` |
-| sf_cold_high | op | vref_v | 0.6013 V | 0.582 to 0.618 V | met | `signoff sim build/crossings/sbgr_crossings.toml op --corner sf_cold_high --out build/crossings/sf_cold_high/op -j 1 --samples 0` |
-| sf_cold_high | startup | time_us | 11.37 us | at most 50 us | met | `signoff sim build/crossings/sbgr_crossings.toml startup --corner sf_cold_high --out build/crossings/sf_cold_high/startup -j 1 --samples 0` |
-| sf_cold_high | startup | vref_v | 0.6013 V | 0.582 to 0.618 V | met | `signoff sim build/crossings/sbgr_crossings.toml startup --corner sf_cold_high --out build/crossings/sf_cold_high/startup -j 1 --samples 0` |
-| sf_cold_high | en_start code=0 | time_us | 12.81 us | at most 50 us | met | `signoff sim build/crossings/sbgr_crossings.toml en_start --corner sf_cold_high --out build/crossings/sf_cold_high/en_start_code0 -j 1 --samples 0 --at code=0` |
-| sf_cold_high | en_start code=0 | vref_v | 0.5631 V | 0.52 to 0.68 V | met | `signoff sim build/crossings/sbgr_crossings.toml en_start --corner sf_cold_high --out build/crossings/sf_cold_high/en_start_code0 -j 1 --samples 0 --at code=0` |
-| sf_cold_high | en_start code=15 | time_us | 12.11 us | at most 50 us | met | `signoff sim build/crossings/sbgr_crossings.toml en_start --corner sf_cold_high --out build/crossings/sf_cold_high/en_start_code15 -j 1 --samples 0 --at code=15` |
-| sf_cold_high | en_start code=15 | vref_v | 0.6347 V | 0.52 to 0.68 V | met | `signoff sim build/crossings/sbgr_crossings.toml en_start --corner sf_cold_high --out build/crossings/sf_cold_high/en_start_code15 -j 1 --samples 0 --at code=15` |
-| sf_cold_high | loop | pm_deg | 63.88 deg | at least 55 deg | met | `signoff sim build/crossings/sbgr_crossings.toml loop --corner sf_cold_high --out build/crossings/sf_cold_high/loop -j 1 --samples 0` |
-| sf_cold_high | psrr | psrr_db | 46.87 dB | at least 34 dB | met | `signoff sim build/crossings/sbgr_crossings.toml psrr --corner sf_cold_high --out build/crossings/sf_cold_high/psrr -j 1 --samples 0` |
+| sf_cold_high | op | vref_v | 0.6009 V | 0.582 to 0.618 V | met | `signoff sim build/crossings/sbgr_crossings.toml op --corner sf_cold_high --out build/crossings/sf_cold_high/op -j 1 --samples 0` |
+| sf_cold_high | startup | time_us | 9.549 us | at most 50 us | met | `signoff sim build/crossings/sbgr_crossings.toml startup --corner sf_cold_high --out build/crossings/sf_cold_high/startup -j 1 --samples 0` |
+| sf_cold_high | startup | vref_v | 0.6009 V | 0.582 to 0.618 V | met | `signoff sim build/crossings/sbgr_crossings.toml startup --corner sf_cold_high --out build/crossings/sf_cold_high/startup -j 1 --samples 0` |
+| sf_cold_high | en_start code=0 | time_us | 10.25 us | at most 50 us | met | `signoff sim build/crossings/sbgr_crossings.toml en_start --corner sf_cold_high --out build/crossings/sf_cold_high/en_start_code0 -j 1 --samples 0 --at code=0` |
+| sf_cold_high | en_start code=0 | vref_v | 0.5628 V | 0.52 to 0.68 V | met | `signoff sim build/crossings/sbgr_crossings.toml en_start --corner sf_cold_high --out build/crossings/sf_cold_high/en_start_code0 -j 1 --samples 0 --at code=0` |
+| sf_cold_high | en_start code=15 | time_us | 10.79 us | at most 50 us | met | `signoff sim build/crossings/sbgr_crossings.toml en_start --corner sf_cold_high --out build/crossings/sf_cold_high/en_start_code15 -j 1 --samples 0 --at code=15` |
+| sf_cold_high | en_start code=15 | vref_v | 0.6343 V | 0.52 to 0.68 V | met | `signoff sim build/crossings/sbgr_crossings.toml en_start --corner sf_cold_high --out build/crossings/sf_cold_high/en_start_code15 -j 1 --samples 0 --at code=15` |
+| sf_cold_high | loop | pm_deg | 75.85 deg | at least 55 deg | met | `signoff sim build/crossings/sbgr_crossings.toml loop --corner sf_cold_high --out build/crossings/sf_cold_high/loop -j 1 --samples 0` |
+| sf_cold_high | psrr | psrr_db | 46.21 dB | at least 34 dB | met | `signoff sim build/crossings/sbgr_crossings.toml psrr --corner sf_cold_high --out build/crossings/sf_cold_high/psrr -j 1 --samples 0` |
 | sf_cold_high | start_window | release_v | 0.554 V | 0.37 to 0.545 V | missed | `signoff sim build/crossings/sbgr_crossings.toml start_window --corner sf_cold_high --out build/crossings/sf_cold_high/start_window -j 1 --samples 0` |
 | sf_cold_high | trim_switch | ron_ohm | 77.85 Ohm | at most 300 Ohm | met | `signoff sim build/crossings/sbgr_crossings.toml trim_switch --corner sf_cold_high --out build/crossings/sf_cold_high/trim_switch -j 1 --samples 0` |
-| sf_hot_low | op | vref_v | 0.602 V | 0.582 to 0.618 V | met | `signoff sim build/crossings/sbgr_crossings.toml op --corner sf_hot_low --out build/crossings/sf_hot_low/op -j 1 --samples 0` |
-| sf_hot_low | startup | time_us | 19.32 us | at most 50 us | met | `signoff sim build/crossings/sbgr_crossings.toml startup --corner sf_hot_low --out build/crossings/sf_hot_low/startup -j 1 --samples 0` |
-| sf_hot_low | startup | vref_v | 0.602 V | 0.582 to 0.618 V | met | `signoff sim build/crossings/sbgr_crossings.toml startup --corner sf_hot_low --out build/crossings/sf_hot_low/startup -j 1 --samples 0` |
-| sf_hot_low | en_start code=0 | time_us | 22.08 us | at most 50 us | met | `signoff sim build/crossings/sbgr_crossings.toml en_start --corner sf_hot_low --out build/crossings/sf_hot_low/en_start_code0 -j 1 --samples 0 --at code=0` |
-| sf_hot_low | en_start code=0 | vref_v | 0.5639 V | 0.52 to 0.68 V | met | `signoff sim build/crossings/sbgr_crossings.toml en_start --corner sf_hot_low --out build/crossings/sf_hot_low/en_start_code0 -j 1 --samples 0 --at code=0` |
-| sf_hot_low | en_start code=15 | time_us | 22.39 us | at most 50 us | met | `signoff sim build/crossings/sbgr_crossings.toml en_start --corner sf_hot_low --out build/crossings/sf_hot_low/en_start_code15 -j 1 --samples 0 --at code=15` |
-| sf_hot_low | en_start code=15 | vref_v | 0.6351 V | 0.52 to 0.68 V | met | `signoff sim build/crossings/sbgr_crossings.toml en_start --corner sf_hot_low --out build/crossings/sf_hot_low/en_start_code15 -j 1 --samples 0 --at code=15` |
-| sf_hot_low | loop | pm_deg | 66.19 deg | at least 55 deg | met | `signoff sim build/crossings/sbgr_crossings.toml loop --corner sf_hot_low --out build/crossings/sf_hot_low/loop -j 1 --samples 0` |
-| sf_hot_low | psrr | psrr_db | 44.36 dB | at least 34 dB | met | `signoff sim build/crossings/sbgr_crossings.toml psrr --corner sf_hot_low --out build/crossings/sf_hot_low/psrr -j 1 --samples 0` |
+| sf_hot_low | op | vref_v | 0.6011 V | 0.582 to 0.618 V | met | `signoff sim build/crossings/sbgr_crossings.toml op --corner sf_hot_low --out build/crossings/sf_hot_low/op -j 1 --samples 0` |
+| sf_hot_low | startup | time_us | 19.16 us | at most 50 us | met | `signoff sim build/crossings/sbgr_crossings.toml startup --corner sf_hot_low --out build/crossings/sf_hot_low/startup -j 1 --samples 0` |
+| sf_hot_low | startup | vref_v | 0.6011 V | 0.582 to 0.618 V | met | `signoff sim build/crossings/sbgr_crossings.toml startup --corner sf_hot_low --out build/crossings/sf_hot_low/startup -j 1 --samples 0` |
+| sf_hot_low | en_start code=0 | time_us | 21.78 us | at most 50 us | met | `signoff sim build/crossings/sbgr_crossings.toml en_start --corner sf_hot_low --out build/crossings/sf_hot_low/en_start_code0 -j 1 --samples 0 --at code=0` |
+| sf_hot_low | en_start code=0 | vref_v | 0.5631 V | 0.52 to 0.68 V | met | `signoff sim build/crossings/sbgr_crossings.toml en_start --corner sf_hot_low --out build/crossings/sf_hot_low/en_start_code0 -j 1 --samples 0 --at code=0` |
+| sf_hot_low | en_start code=15 | time_us | 21.98 us | at most 50 us | met | `signoff sim build/crossings/sbgr_crossings.toml en_start --corner sf_hot_low --out build/crossings/sf_hot_low/en_start_code15 -j 1 --samples 0 --at code=15` |
+| sf_hot_low | en_start code=15 | vref_v | 0.6342 V | 0.52 to 0.68 V | met | `signoff sim build/crossings/sbgr_crossings.toml en_start --corner sf_hot_low --out build/crossings/sf_hot_low/en_start_code15 -j 1 --samples 0 --at code=15` |
+| sf_hot_low | loop | pm_deg | 67.58 deg | at least 55 deg | met | `signoff sim build/crossings/sbgr_crossings.toml loop --corner sf_hot_low --out build/crossings/sf_hot_low/loop -j 1 --samples 0` |
+| sf_hot_low | psrr | psrr_db | 43.29 dB | at least 34 dB | met | `signoff sim build/crossings/sbgr_crossings.toml psrr --corner sf_hot_low --out build/crossings/sf_hot_low/psrr -j 1 --samples 0` |
 | sf_hot_low | start_window | release_v | 0.43 V | 0.37 to 0.545 V | met | `signoff sim build/crossings/sbgr_crossings.toml start_window --corner sf_hot_low --out build/crossings/sf_hot_low/start_window -j 1 --samples 0` |
 | sf_hot_low | trim_switch | ron_ohm | 191.8 Ohm | at most 300 Ohm | met | `signoff sim build/crossings/sbgr_crossings.toml trim_switch --corner sf_hot_low --out build/crossings/sf_hot_low/trim_switch -j 1 --samples 0` |
-| sf_hot_high | op | vref_v | 0.6025 V | 0.582 to 0.618 V | met | `signoff sim build/crossings/sbgr_crossings.toml op --corner sf_hot_high --out build/crossings/sf_hot_high/op -j 1 --samples 0` |
-| sf_hot_high | startup | time_us | 20.24 us | at most 50 us | met | `signoff sim build/crossings/sbgr_crossings.toml startup --corner sf_hot_high --out build/crossings/sf_hot_high/startup -j 1 --samples 0` |
-| sf_hot_high | startup | vref_v | 0.6025 V | 0.582 to 0.618 V | met | `signoff sim build/crossings/sbgr_crossings.toml startup --corner sf_hot_high --out build/crossings/sf_hot_high/startup -j 1 --samples 0` |
-| sf_hot_high | en_start code=0 | time_us | 24.99 us | at most 50 us | met | `signoff sim build/crossings/sbgr_crossings.toml en_start --corner sf_hot_high --out build/crossings/sf_hot_high/en_start_code0 -j 1 --samples 0 --at code=0` |
-| sf_hot_high | en_start code=0 | vref_v | 0.5642 V | 0.52 to 0.68 V | met | `signoff sim build/crossings/sbgr_crossings.toml en_start --corner sf_hot_high --out build/crossings/sf_hot_high/en_start_code0 -j 1 --samples 0 --at code=0` |
-| sf_hot_high | en_start code=15 | time_us | 21.79 us | at most 50 us | met | `signoff sim build/crossings/sbgr_crossings.toml en_start --corner sf_hot_high --out build/crossings/sf_hot_high/en_start_code15 -j 1 --samples 0 --at code=15` |
-| sf_hot_high | en_start code=15 | vref_v | 0.6359 V | 0.52 to 0.68 V | met | `signoff sim build/crossings/sbgr_crossings.toml en_start --corner sf_hot_high --out build/crossings/sf_hot_high/en_start_code15 -j 1 --samples 0 --at code=15` |
-| sf_hot_high | loop | pm_deg | 66.26 deg | at least 55 deg | met | `signoff sim build/crossings/sbgr_crossings.toml loop --corner sf_hot_high --out build/crossings/sf_hot_high/loop -j 1 --samples 0` |
-| sf_hot_high | psrr | psrr_db | 45.87 dB | at least 34 dB | met | `signoff sim build/crossings/sbgr_crossings.toml psrr --corner sf_hot_high --out build/crossings/sf_hot_high/psrr -j 1 --samples 0` |
+| sf_hot_high | op | vref_v | 0.6017 V | 0.582 to 0.618 V | met | `signoff sim build/crossings/sbgr_crossings.toml op --corner sf_hot_high --out build/crossings/sf_hot_high/op -j 1 --samples 0` |
+| sf_hot_high | startup | time_us | 20.08 us | at most 50 us | met | `signoff sim build/crossings/sbgr_crossings.toml startup --corner sf_hot_high --out build/crossings/sf_hot_high/startup -j 1 --samples 0` |
+| sf_hot_high | startup | vref_v | 0.6017 V | 0.582 to 0.618 V | met | `signoff sim build/crossings/sbgr_crossings.toml startup --corner sf_hot_high --out build/crossings/sf_hot_high/startup -j 1 --samples 0` |
+| sf_hot_high | en_start code=0 | time_us | 21.09 us | at most 50 us | met | `signoff sim build/crossings/sbgr_crossings.toml en_start --corner sf_hot_high --out build/crossings/sf_hot_high/en_start_code0 -j 1 --samples 0 --at code=0` |
+| sf_hot_high | en_start code=0 | vref_v | 0.5635 V | 0.52 to 0.68 V | met | `signoff sim build/crossings/sbgr_crossings.toml en_start --corner sf_hot_high --out build/crossings/sf_hot_high/en_start_code0 -j 1 --samples 0 --at code=0` |
+| sf_hot_high | en_start code=15 | time_us | 21.3 us | at most 50 us | met | `signoff sim build/crossings/sbgr_crossings.toml en_start --corner sf_hot_high --out build/crossings/sf_hot_high/en_start_code15 -j 1 --samples 0 --at code=15` |
+| sf_hot_high | en_start code=15 | vref_v | 0.6351 V | 0.52 to 0.68 V | met | `signoff sim build/crossings/sbgr_crossings.toml en_start --corner sf_hot_high --out build/crossings/sf_hot_high/en_start_code15 -j 1 --samples 0 --at code=15` |
+| sf_hot_high | loop | pm_deg | 67.79 deg | at least 55 deg | met | `signoff sim build/crossings/sbgr_crossings.toml loop --corner sf_hot_high --out build/crossings/sf_hot_high/loop -j 1 --samples 0` |
+| sf_hot_high | psrr | psrr_db | 44.89 dB | at least 34 dB | met | `signoff sim build/crossings/sbgr_crossings.toml psrr --corner sf_hot_high --out build/crossings/sf_hot_high/psrr -j 1 --samples 0` |
 | sf_hot_high | start_window | release_v | 0.531 V | 0.37 to 0.545 V | met | `signoff sim build/crossings/sbgr_crossings.toml start_window --corner sf_hot_high --out build/crossings/sf_hot_high/start_window -j 1 --samples 0` |
 | sf_hot_high | trim_switch | ron_ohm | 122.1 Ohm | at most 300 Ohm | met | `signoff sim build/crossings/sbgr_crossings.toml trim_switch --corner sf_hot_high --out build/crossings/sf_hot_high/trim_switch -j 1 --samples 0` |
-| fs_cold_low | op | vref_v | 0.6018 V | 0.582 to 0.618 V | met | `signoff sim build/crossings/sbgr_crossings.toml op --corner fs_cold_low --out build/crossings/fs_cold_low/op -j 1 --samples 0` |
-| fs_cold_low | startup | time_us | 10.76 us | at most 50 us | met | `signoff sim build/crossings/sbgr_crossings.toml startup --corner fs_cold_low --out build/crossings/fs_cold_low/startup -j 1 --samples 0` |
-| fs_cold_low | startup | vref_v | 0.6018 V | 0.582 to 0.618 V | met | `signoff sim build/crossings/sbgr_crossings.toml startup --corner fs_cold_low --out build/crossings/fs_cold_low/startup -j 1 --samples 0` |
-| fs_cold_low | en_start code=0 | time_us | 13.21 us | at most 50 us | met | `signoff sim build/crossings/sbgr_crossings.toml en_start --corner fs_cold_low --out build/crossings/fs_cold_low/en_start_code0 -j 1 --samples 0 --at code=0` |
-| fs_cold_low | en_start code=0 | vref_v | 0.5637 V | 0.52 to 0.68 V | met | `signoff sim build/crossings/sbgr_crossings.toml en_start --corner fs_cold_low --out build/crossings/fs_cold_low/en_start_code0 -j 1 --samples 0 --at code=0` |
-| fs_cold_low | en_start code=15 | time_us | 13.07 us | at most 50 us | met | `signoff sim build/crossings/sbgr_crossings.toml en_start --corner fs_cold_low --out build/crossings/fs_cold_low/en_start_code15 -j 1 --samples 0 --at code=15` |
-| fs_cold_low | en_start code=15 | vref_v | 0.6349 V | 0.52 to 0.68 V | met | `signoff sim build/crossings/sbgr_crossings.toml en_start --corner fs_cold_low --out build/crossings/fs_cold_low/en_start_code15 -j 1 --samples 0 --at code=15` |
-| fs_cold_low | loop | pm_deg | 63.75 deg | at least 55 deg | met | `signoff sim build/crossings/sbgr_crossings.toml loop --corner fs_cold_low --out build/crossings/fs_cold_low/loop -j 1 --samples 0` |
-| fs_cold_low | psrr | psrr_db | 45.2 dB | at least 34 dB | met | `signoff sim build/crossings/sbgr_crossings.toml psrr --corner fs_cold_low --out build/crossings/fs_cold_low/psrr -j 1 --samples 0` |
+| fs_cold_low | op | vref_v | 0.6014 V | 0.582 to 0.618 V | met | `signoff sim build/crossings/sbgr_crossings.toml op --corner fs_cold_low --out build/crossings/fs_cold_low/op -j 1 --samples 0` |
+| fs_cold_low | startup | time_us | 8.519 us | at most 50 us | met | `signoff sim build/crossings/sbgr_crossings.toml startup --corner fs_cold_low --out build/crossings/fs_cold_low/startup -j 1 --samples 0` |
+| fs_cold_low | startup | vref_v | 0.6014 V | 0.582 to 0.618 V | met | `signoff sim build/crossings/sbgr_crossings.toml startup --corner fs_cold_low --out build/crossings/fs_cold_low/startup -j 1 --samples 0` |
+| fs_cold_low | en_start code=0 | time_us | 10.44 us | at most 50 us | met | `signoff sim build/crossings/sbgr_crossings.toml en_start --corner fs_cold_low --out build/crossings/fs_cold_low/en_start_code0 -j 1 --samples 0 --at code=0` |
+| fs_cold_low | en_start code=0 | vref_v | 0.5634 V | 0.52 to 0.68 V | met | `signoff sim build/crossings/sbgr_crossings.toml en_start --corner fs_cold_low --out build/crossings/fs_cold_low/en_start_code0 -j 1 --samples 0 --at code=0` |
+| fs_cold_low | en_start code=15 | time_us | 10.79 us | at most 50 us | met | `signoff sim build/crossings/sbgr_crossings.toml en_start --corner fs_cold_low --out build/crossings/fs_cold_low/en_start_code15 -j 1 --samples 0 --at code=15` |
+| fs_cold_low | en_start code=15 | vref_v | 0.6346 V | 0.52 to 0.68 V | met | `signoff sim build/crossings/sbgr_crossings.toml en_start --corner fs_cold_low --out build/crossings/fs_cold_low/en_start_code15 -j 1 --samples 0 --at code=15` |
+| fs_cold_low | loop | pm_deg | 75.23 deg | at least 55 deg | met | `signoff sim build/crossings/sbgr_crossings.toml loop --corner fs_cold_low --out build/crossings/fs_cold_low/loop -j 1 --samples 0` |
+| fs_cold_low | psrr | psrr_db | 44.62 dB | at least 34 dB | met | `signoff sim build/crossings/sbgr_crossings.toml psrr --corner fs_cold_low --out build/crossings/fs_cold_low/psrr -j 1 --samples 0` |
 | fs_cold_low | start_window | release_v | 0.383 V | 0.37 to 0.545 V | met | `signoff sim build/crossings/sbgr_crossings.toml start_window --corner fs_cold_low --out build/crossings/fs_cold_low/start_window -j 1 --samples 0` |
 | fs_cold_low | trim_switch | ron_ohm | 106.1 Ohm | at most 300 Ohm | met | `signoff sim build/crossings/sbgr_crossings.toml trim_switch --corner fs_cold_low --out build/crossings/fs_cold_low/trim_switch -j 1 --samples 0` |
-| fs_cold_high | op | vref_v | 0.6014 V | 0.582 to 0.618 V | met | `signoff sim build/crossings/sbgr_crossings.toml op --corner fs_cold_high --out build/crossings/fs_cold_high/op -j 1 --samples 0` |
-| fs_cold_high | startup | time_us | 11.52 us | at most 50 us | met | `signoff sim build/crossings/sbgr_crossings.toml startup --corner fs_cold_high --out build/crossings/fs_cold_high/startup -j 1 --samples 0` |
-| fs_cold_high | startup | vref_v | 0.6014 V | 0.582 to 0.618 V | met | `signoff sim build/crossings/sbgr_crossings.toml startup --corner fs_cold_high --out build/crossings/fs_cold_high/startup -j 1 --samples 0` |
-| fs_cold_high | en_start code=0 | time_us | 12.82 us | at most 50 us | met | `signoff sim build/crossings/sbgr_crossings.toml en_start --corner fs_cold_high --out build/crossings/fs_cold_high/en_start_code0 -j 1 --samples 0 --at code=0` |
-| fs_cold_high | en_start code=0 | vref_v | 0.5632 V | 0.52 to 0.68 V | met | `signoff sim build/crossings/sbgr_crossings.toml en_start --corner fs_cold_high --out build/crossings/fs_cold_high/en_start_code0 -j 1 --samples 0 --at code=0` |
-| fs_cold_high | en_start code=15 | time_us | 12.3 us | at most 50 us | met | `signoff sim build/crossings/sbgr_crossings.toml en_start --corner fs_cold_high --out build/crossings/fs_cold_high/en_start_code15 -j 1 --samples 0 --at code=15` |
-| fs_cold_high | en_start code=15 | vref_v | 0.6347 V | 0.52 to 0.68 V | met | `signoff sim build/crossings/sbgr_crossings.toml en_start --corner fs_cold_high --out build/crossings/fs_cold_high/en_start_code15 -j 1 --samples 0 --at code=15` |
-| fs_cold_high | loop | pm_deg | 63.64 deg | at least 55 deg | met | `signoff sim build/crossings/sbgr_crossings.toml loop --corner fs_cold_high --out build/crossings/fs_cold_high/loop -j 1 --samples 0` |
-| fs_cold_high | psrr | psrr_db | 47.41 dB | at least 34 dB | met | `signoff sim build/crossings/sbgr_crossings.toml psrr --corner fs_cold_high --out build/crossings/fs_cold_high/psrr -j 1 --samples 0` |
+| fs_cold_high | op | vref_v | 0.601 V | 0.582 to 0.618 V | met | `signoff sim build/crossings/sbgr_crossings.toml op --corner fs_cold_high --out build/crossings/fs_cold_high/op -j 1 --samples 0` |
+| fs_cold_high | startup | time_us | 9.478 us | at most 50 us | met | `signoff sim build/crossings/sbgr_crossings.toml startup --corner fs_cold_high --out build/crossings/fs_cold_high/startup -j 1 --samples 0` |
+| fs_cold_high | startup | vref_v | 0.601 V | 0.582 to 0.618 V | met | `signoff sim build/crossings/sbgr_crossings.toml startup --corner fs_cold_high --out build/crossings/fs_cold_high/startup -j 1 --samples 0` |
+| fs_cold_high | en_start code=0 | time_us | 10.15 us | at most 50 us | met | `signoff sim build/crossings/sbgr_crossings.toml en_start --corner fs_cold_high --out build/crossings/fs_cold_high/en_start_code0 -j 1 --samples 0 --at code=0` |
+| fs_cold_high | en_start code=0 | vref_v | 0.5629 V | 0.52 to 0.68 V | met | `signoff sim build/crossings/sbgr_crossings.toml en_start --corner fs_cold_high --out build/crossings/fs_cold_high/en_start_code0 -j 1 --samples 0 --at code=0` |
+| fs_cold_high | en_start code=15 | time_us | 10.69 us | at most 50 us | met | `signoff sim build/crossings/sbgr_crossings.toml en_start --corner fs_cold_high --out build/crossings/fs_cold_high/en_start_code15 -j 1 --samples 0 --at code=15` |
+| fs_cold_high | en_start code=15 | vref_v | 0.6343 V | 0.52 to 0.68 V | met | `signoff sim build/crossings/sbgr_crossings.toml en_start --corner fs_cold_high --out build/crossings/fs_cold_high/en_start_code15 -j 1 --samples 0 --at code=15` |
+| fs_cold_high | loop | pm_deg | 75.4 deg | at least 55 deg | met | `signoff sim build/crossings/sbgr_crossings.toml loop --corner fs_cold_high --out build/crossings/fs_cold_high/loop -j 1 --samples 0` |
+| fs_cold_high | psrr | psrr_db | 46.7 dB | at least 34 dB | met | `signoff sim build/crossings/sbgr_crossings.toml psrr --corner fs_cold_high --out build/crossings/fs_cold_high/psrr -j 1 --samples 0` |
 | fs_cold_high | start_window | release_v | 0.479 V | 0.37 to 0.545 V | met | `signoff sim build/crossings/sbgr_crossings.toml start_window --corner fs_cold_high --out build/crossings/fs_cold_high/start_window -j 1 --samples 0` |
 | fs_cold_high | trim_switch | ron_ohm | 66.76 Ohm | at most 300 Ohm | met | `signoff sim build/crossings/sbgr_crossings.toml trim_switch --corner fs_cold_high --out build/crossings/fs_cold_high/trim_switch -j 1 --samples 0` |
-| fs_hot_low | op | vref_v | 0.6018 V | 0.582 to 0.618 V | met | `signoff sim build/crossings/sbgr_crossings.toml op --corner fs_hot_low --out build/crossings/fs_hot_low/op -j 1 --samples 0` |
-| fs_hot_low | startup | time_us | 19.44 us | at most 50 us | met | `signoff sim build/crossings/sbgr_crossings.toml startup --corner fs_hot_low --out build/crossings/fs_hot_low/startup -j 1 --samples 0` |
-| fs_hot_low | startup | vref_v | 0.6018 V | 0.582 to 0.618 V | met | `signoff sim build/crossings/sbgr_crossings.toml startup --corner fs_hot_low --out build/crossings/fs_hot_low/startup -j 1 --samples 0` |
-| fs_hot_low | en_start code=0 | time_us | 22.19 us | at most 50 us | met | `signoff sim build/crossings/sbgr_crossings.toml en_start --corner fs_hot_low --out build/crossings/fs_hot_low/en_start_code0 -j 1 --samples 0 --at code=0` |
-| fs_hot_low | en_start code=0 | vref_v | 0.5637 V | 0.52 to 0.68 V | met | `signoff sim build/crossings/sbgr_crossings.toml en_start --corner fs_hot_low --out build/crossings/fs_hot_low/en_start_code0 -j 1 --samples 0 --at code=0` |
-| fs_hot_low | en_start code=15 | time_us | 22.5 us | at most 50 us | met | `signoff sim build/crossings/sbgr_crossings.toml en_start --corner fs_hot_low --out build/crossings/fs_hot_low/en_start_code15 -j 1 --samples 0 --at code=15` |
-| fs_hot_low | en_start code=15 | vref_v | 0.6349 V | 0.52 to 0.68 V | met | `signoff sim build/crossings/sbgr_crossings.toml en_start --corner fs_hot_low --out build/crossings/fs_hot_low/en_start_code15 -j 1 --samples 0 --at code=15` |
-| fs_hot_low | loop | pm_deg | 65.99 deg | at least 55 deg | met | `signoff sim build/crossings/sbgr_crossings.toml loop --corner fs_hot_low --out build/crossings/fs_hot_low/loop -j 1 --samples 0` |
-| fs_hot_low | psrr | psrr_db | 44.41 dB | at least 34 dB | met | `signoff sim build/crossings/sbgr_crossings.toml psrr --corner fs_hot_low --out build/crossings/fs_hot_low/psrr -j 1 --samples 0` |
+| fs_hot_low | op | vref_v | 0.6011 V | 0.582 to 0.618 V | met | `signoff sim build/crossings/sbgr_crossings.toml op --corner fs_hot_low --out build/crossings/fs_hot_low/op -j 1 --samples 0` |
+| fs_hot_low | startup | time_us | 19.32 us | at most 50 us | met | `signoff sim build/crossings/sbgr_crossings.toml startup --corner fs_hot_low --out build/crossings/fs_hot_low/startup -j 1 --samples 0` |
+| fs_hot_low | startup | vref_v | 0.6011 V | 0.582 to 0.618 V | met | `signoff sim build/crossings/sbgr_crossings.toml startup --corner fs_hot_low --out build/crossings/fs_hot_low/startup -j 1 --samples 0` |
+| fs_hot_low | en_start code=0 | time_us | 21.88 us | at most 50 us | met | `signoff sim build/crossings/sbgr_crossings.toml en_start --corner fs_hot_low --out build/crossings/fs_hot_low/en_start_code0 -j 1 --samples 0 --at code=0` |
+| fs_hot_low | en_start code=0 | vref_v | 0.5631 V | 0.52 to 0.68 V | met | `signoff sim build/crossings/sbgr_crossings.toml en_start --corner fs_hot_low --out build/crossings/fs_hot_low/en_start_code0 -j 1 --samples 0 --at code=0` |
+| fs_hot_low | en_start code=15 | time_us | 22.08 us | at most 50 us | met | `signoff sim build/crossings/sbgr_crossings.toml en_start --corner fs_hot_low --out build/crossings/fs_hot_low/en_start_code15 -j 1 --samples 0 --at code=15` |
+| fs_hot_low | en_start code=15 | vref_v | 0.6342 V | 0.52 to 0.68 V | met | `signoff sim build/crossings/sbgr_crossings.toml en_start --corner fs_hot_low --out build/crossings/fs_hot_low/en_start_code15 -j 1 --samples 0 --at code=15` |
+| fs_hot_low | loop | pm_deg | 67.28 deg | at least 55 deg | met | `signoff sim build/crossings/sbgr_crossings.toml loop --corner fs_hot_low --out build/crossings/fs_hot_low/loop -j 1 --samples 0` |
+| fs_hot_low | psrr | psrr_db | 43.29 dB | at least 34 dB | met | `signoff sim build/crossings/sbgr_crossings.toml psrr --corner fs_hot_low --out build/crossings/fs_hot_low/psrr -j 1 --samples 0` |
 | fs_hot_low | start_window | release_v | 0.354 V | 0.37 to 0.545 V | missed | `signoff sim build/crossings/sbgr_crossings.toml start_window --corner fs_hot_low --out build/crossings/fs_hot_low/start_window -j 1 --samples 0` |
 | fs_hot_low | trim_switch | ron_ohm | 157.3 Ohm | at most 300 Ohm | met | `signoff sim build/crossings/sbgr_crossings.toml trim_switch --corner fs_hot_low --out build/crossings/fs_hot_low/trim_switch -j 1 --samples 0` |
-| fs_hot_high | op | vref_v | 0.6023 V | 0.582 to 0.618 V | met | `signoff sim build/crossings/sbgr_crossings.toml op --corner fs_hot_high --out build/crossings/fs_hot_high/op -j 1 --samples 0` |
-| fs_hot_high | startup | time_us | 20.39 us | at most 50 us | met | `signoff sim build/crossings/sbgr_crossings.toml startup --corner fs_hot_high --out build/crossings/fs_hot_high/startup -j 1 --samples 0` |
-| fs_hot_high | startup | vref_v | 0.6023 V | 0.582 to 0.618 V | met | `signoff sim build/crossings/sbgr_crossings.toml startup --corner fs_hot_high --out build/crossings/fs_hot_high/startup -j 1 --samples 0` |
-| fs_hot_high | en_start code=0 | time_us | 21.56 us | at most 50 us | met | `signoff sim build/crossings/sbgr_crossings.toml en_start --corner fs_hot_high --out build/crossings/fs_hot_high/en_start_code0 -j 1 --samples 0 --at code=0` |
-| fs_hot_high | en_start code=0 | vref_v | 0.5641 V | 0.52 to 0.68 V | met | `signoff sim build/crossings/sbgr_crossings.toml en_start --corner fs_hot_high --out build/crossings/fs_hot_high/en_start_code0 -j 1 --samples 0 --at code=0` |
-| fs_hot_high | en_start code=15 | time_us | 21.9 us | at most 50 us | met | `signoff sim build/crossings/sbgr_crossings.toml en_start --corner fs_hot_high --out build/crossings/fs_hot_high/en_start_code15 -j 1 --samples 0 --at code=15` |
-| fs_hot_high | en_start code=15 | vref_v | 0.6357 V | 0.52 to 0.68 V | met | `signoff sim build/crossings/sbgr_crossings.toml en_start --corner fs_hot_high --out build/crossings/fs_hot_high/en_start_code15 -j 1 --samples 0 --at code=15` |
-| fs_hot_high | loop | pm_deg | 66.06 deg | at least 55 deg | met | `signoff sim build/crossings/sbgr_crossings.toml loop --corner fs_hot_high --out build/crossings/fs_hot_high/loop -j 1 --samples 0` |
-| fs_hot_high | psrr | psrr_db | 46.24 dB | at least 34 dB | met | `signoff sim build/crossings/sbgr_crossings.toml psrr --corner fs_hot_high --out build/crossings/fs_hot_high/psrr -j 1 --samples 0` |
+| fs_hot_high | op | vref_v | 0.6017 V | 0.582 to 0.618 V | met | `signoff sim build/crossings/sbgr_crossings.toml op --corner fs_hot_high --out build/crossings/fs_hot_high/op -j 1 --samples 0` |
+| fs_hot_high | startup | time_us | 20.25 us | at most 50 us | met | `signoff sim build/crossings/sbgr_crossings.toml startup --corner fs_hot_high --out build/crossings/fs_hot_high/startup -j 1 --samples 0` |
+| fs_hot_high | startup | vref_v | 0.6017 V | 0.582 to 0.618 V | met | `signoff sim build/crossings/sbgr_crossings.toml startup --corner fs_hot_high --out build/crossings/fs_hot_high/startup -j 1 --samples 0` |
+| fs_hot_high | en_start code=0 | time_us | 21.16 us | at most 50 us | met | `signoff sim build/crossings/sbgr_crossings.toml en_start --corner fs_hot_high --out build/crossings/fs_hot_high/en_start_code0 -j 1 --samples 0 --at code=0` |
+| fs_hot_high | en_start code=0 | vref_v | 0.5635 V | 0.52 to 0.68 V | met | `signoff sim build/crossings/sbgr_crossings.toml en_start --corner fs_hot_high --out build/crossings/fs_hot_high/en_start_code0 -j 1 --samples 0 --at code=0` |
+| fs_hot_high | en_start code=15 | time_us | 21.37 us | at most 50 us | met | `signoff sim build/crossings/sbgr_crossings.toml en_start --corner fs_hot_high --out build/crossings/fs_hot_high/en_start_code15 -j 1 --samples 0 --at code=15` |
+| fs_hot_high | en_start code=15 | vref_v | 0.635 V | 0.52 to 0.68 V | met | `signoff sim build/crossings/sbgr_crossings.toml en_start --corner fs_hot_high --out build/crossings/fs_hot_high/en_start_code15 -j 1 --samples 0 --at code=15` |
+| fs_hot_high | loop | pm_deg | 67.5 deg | at least 55 deg | met | `signoff sim build/crossings/sbgr_crossings.toml loop --corner fs_hot_high --out build/crossings/fs_hot_high/loop -j 1 --samples 0` |
+| fs_hot_high | psrr | psrr_db | 45.18 dB | at least 34 dB | met | `signoff sim build/crossings/sbgr_crossings.toml psrr --corner fs_hot_high --out build/crossings/fs_hot_high/psrr -j 1 --samples 0` |
 | fs_hot_high | start_window | release_v | 0.454 V | 0.37 to 0.545 V | met | `signoff sim build/crossings/sbgr_crossings.toml start_window --corner fs_hot_high --out build/crossings/fs_hot_high/start_window -j 1 --samples 0` |
 | fs_hot_high | trim_switch | ron_ohm | 106.4 Ohm | at most 300 Ohm | met | `signoff sim build/crossings/sbgr_crossings.toml trim_switch --corner fs_hot_high --out build/crossings/fs_hot_high/trim_switch -j 1 --samples 0` |
-| ss_bcs_hot_low | op | vref_v | 0.5996 V | 0.582 to 0.618 V | met | `signoff sim build/crossings/sbgr_crossings.toml op --corner ss_bcs_hot_low --out build/crossings/ss_bcs_hot_low/op -j 1 --samples 0` |
-| ss_bcs_hot_low | startup | time_us | 18 us | at most 50 us | met | `signoff sim build/crossings/sbgr_crossings.toml startup --corner ss_bcs_hot_low --out build/crossings/ss_bcs_hot_low/startup -j 1 --samples 0` |
-| ss_bcs_hot_low | startup | vref_v | 0.5996 V | 0.582 to 0.618 V | met | `signoff sim build/crossings/sbgr_crossings.toml startup --corner ss_bcs_hot_low --out build/crossings/ss_bcs_hot_low/startup -j 1 --samples 0` |
-| ss_bcs_hot_low | en_start code=0 | time_us | 20.62 us | at most 50 us | met | `signoff sim build/crossings/sbgr_crossings.toml en_start --corner ss_bcs_hot_low --out build/crossings/ss_bcs_hot_low/en_start_code0 -j 1 --samples 0 --at code=0` |
-| ss_bcs_hot_low | en_start code=0 | vref_v | 0.5617 V | 0.52 to 0.68 V | met | `signoff sim build/crossings/sbgr_crossings.toml en_start --corner ss_bcs_hot_low --out build/crossings/ss_bcs_hot_low/en_start_code0 -j 1 --samples 0 --at code=0` |
-| ss_bcs_hot_low | en_start code=15 | time_us | 20.95 us | at most 50 us | met | `signoff sim build/crossings/sbgr_crossings.toml en_start --corner ss_bcs_hot_low --out build/crossings/ss_bcs_hot_low/en_start_code15 -j 1 --samples 0 --at code=15` |
-| ss_bcs_hot_low | en_start code=15 | vref_v | 0.6326 V | 0.52 to 0.68 V | met | `signoff sim build/crossings/sbgr_crossings.toml en_start --corner ss_bcs_hot_low --out build/crossings/ss_bcs_hot_low/en_start_code15 -j 1 --samples 0 --at code=15` |
-| ss_bcs_hot_low | loop | pm_deg | 62.79 deg | at least 55 deg | met | `signoff sim build/crossings/sbgr_crossings.toml loop --corner ss_bcs_hot_low --out build/crossings/ss_bcs_hot_low/loop -j 1 --samples 0` |
-| ss_bcs_hot_low | psrr | psrr_db | 45.25 dB | at least 34 dB | met | `signoff sim build/crossings/sbgr_crossings.toml psrr --corner ss_bcs_hot_low --out build/crossings/ss_bcs_hot_low/psrr -j 1 --samples 0` |
+| ss_bcs_hot_low | op | vref_v | 0.599 V | 0.582 to 0.618 V | met | `signoff sim build/crossings/sbgr_crossings.toml op --corner ss_bcs_hot_low --out build/crossings/ss_bcs_hot_low/op -j 1 --samples 0` |
+| ss_bcs_hot_low | startup | time_us | 17.9 us | at most 50 us | met | `signoff sim build/crossings/sbgr_crossings.toml startup --corner ss_bcs_hot_low --out build/crossings/ss_bcs_hot_low/startup -j 1 --samples 0` |
+| ss_bcs_hot_low | startup | vref_v | 0.599 V | 0.582 to 0.618 V | met | `signoff sim build/crossings/sbgr_crossings.toml startup --corner ss_bcs_hot_low --out build/crossings/ss_bcs_hot_low/startup -j 1 --samples 0` |
+| ss_bcs_hot_low | en_start code=0 | time_us | 20.5 us | at most 50 us | met | `signoff sim build/crossings/sbgr_crossings.toml en_start --corner ss_bcs_hot_low --out build/crossings/ss_bcs_hot_low/en_start_code0 -j 1 --samples 0 --at code=0` |
+| ss_bcs_hot_low | en_start code=0 | vref_v | 0.5611 V | 0.52 to 0.68 V | met | `signoff sim build/crossings/sbgr_crossings.toml en_start --corner ss_bcs_hot_low --out build/crossings/ss_bcs_hot_low/en_start_code0 -j 1 --samples 0 --at code=0` |
+| ss_bcs_hot_low | en_start code=15 | time_us | 20.72 us | at most 50 us | met | `signoff sim build/crossings/sbgr_crossings.toml en_start --corner ss_bcs_hot_low --out build/crossings/ss_bcs_hot_low/en_start_code15 -j 1 --samples 0 --at code=15` |
+| ss_bcs_hot_low | en_start code=15 | vref_v | 0.6319 V | 0.52 to 0.68 V | met | `signoff sim build/crossings/sbgr_crossings.toml en_start --corner ss_bcs_hot_low --out build/crossings/ss_bcs_hot_low/en_start_code15 -j 1 --samples 0 --at code=15` |
+| ss_bcs_hot_low | loop | pm_deg | 64.48 deg | at least 55 deg | met | `signoff sim build/crossings/sbgr_crossings.toml loop --corner ss_bcs_hot_low --out build/crossings/ss_bcs_hot_low/loop -j 1 --samples 0` |
+| ss_bcs_hot_low | psrr | psrr_db | 44.22 dB | at least 34 dB | met | `signoff sim build/crossings/sbgr_crossings.toml psrr --corner ss_bcs_hot_low --out build/crossings/ss_bcs_hot_low/psrr -j 1 --samples 0` |
 | ss_bcs_hot_low | start_window | release_v | 0.401 V | 0.37 to 0.545 V | met | `signoff sim build/crossings/sbgr_crossings.toml start_window --corner ss_bcs_hot_low --out build/crossings/ss_bcs_hot_low/start_window -j 1 --samples 0` |
 | ss_bcs_hot_low | trim_switch | ron_ohm | 213.9 Ohm | at most 300 Ohm | met | `signoff sim build/crossings/sbgr_crossings.toml trim_switch --corner ss_bcs_hot_low --out build/crossings/ss_bcs_hot_low/trim_switch -j 1 --samples 0` |
-| ss_bcs_hot_high | op | vref_v | 0.6001 V | 0.582 to 0.618 V | met | `signoff sim build/crossings/sbgr_crossings.toml op --corner ss_bcs_hot_high --out build/crossings/ss_bcs_hot_high/op -j 1 --samples 0` |
-| ss_bcs_hot_high | startup | time_us | 18.77 us | at most 50 us | met | `signoff sim build/crossings/sbgr_crossings.toml startup --corner ss_bcs_hot_high --out build/crossings/ss_bcs_hot_high/startup -j 1 --samples 0` |
-| ss_bcs_hot_high | startup | vref_v | 0.6001 V | 0.582 to 0.618 V | met | `signoff sim build/crossings/sbgr_crossings.toml startup --corner ss_bcs_hot_high --out build/crossings/ss_bcs_hot_high/startup -j 1 --samples 0` |
-| ss_bcs_hot_high | en_start code=0 | time_us | 94.91 us | at most 50 us | missed | `signoff sim build/crossings/sbgr_crossings.toml en_start --corner ss_bcs_hot_high --out build/crossings/ss_bcs_hot_high/en_start_code0 -j 1 --samples 0 --at code=0` |
-| ss_bcs_hot_high | en_start code=0 | vref_v | 0.5208 V | 0.52 to 0.68 V | met | `signoff sim build/crossings/sbgr_crossings.toml en_start --corner ss_bcs_hot_high --out build/crossings/ss_bcs_hot_high/en_start_code0 -j 1 --samples 0 --at code=0` |
-| ss_bcs_hot_high | en_start code=15 | time_us | 20.19 us | at most 50 us | met | `signoff sim build/crossings/sbgr_crossings.toml en_start --corner ss_bcs_hot_high --out build/crossings/ss_bcs_hot_high/en_start_code15 -j 1 --samples 0 --at code=15` |
-| ss_bcs_hot_high | en_start code=15 | vref_v | 0.6334 V | 0.52 to 0.68 V | met | `signoff sim build/crossings/sbgr_crossings.toml en_start --corner ss_bcs_hot_high --out build/crossings/ss_bcs_hot_high/en_start_code15 -j 1 --samples 0 --at code=15` |
-| ss_bcs_hot_high | loop | pm_deg | 62.78 deg | at least 55 deg | met | `signoff sim build/crossings/sbgr_crossings.toml loop --corner ss_bcs_hot_high --out build/crossings/ss_bcs_hot_high/loop -j 1 --samples 0` |
-| ss_bcs_hot_high | psrr | psrr_db | 47.4 dB | at least 34 dB | met | `signoff sim build/crossings/sbgr_crossings.toml psrr --corner ss_bcs_hot_high --out build/crossings/ss_bcs_hot_high/psrr -j 1 --samples 0` |
+| ss_bcs_hot_high | op | vref_v | 0.5995 V | 0.582 to 0.618 V | met | `signoff sim build/crossings/sbgr_crossings.toml op --corner ss_bcs_hot_high --out build/crossings/ss_bcs_hot_high/op -j 1 --samples 0` |
+| ss_bcs_hot_high | startup | time_us | 18.54 us | at most 50 us | met | `signoff sim build/crossings/sbgr_crossings.toml startup --corner ss_bcs_hot_high --out build/crossings/ss_bcs_hot_high/startup -j 1 --samples 0` |
+| ss_bcs_hot_high | startup | vref_v | 0.5995 V | 0.582 to 0.618 V | met | `signoff sim build/crossings/sbgr_crossings.toml startup --corner ss_bcs_hot_high --out build/crossings/ss_bcs_hot_high/startup -j 1 --samples 0` |
+| ss_bcs_hot_high | en_start code=0 | time_us | 19.44 us | at most 50 us | met | `signoff sim build/crossings/sbgr_crossings.toml en_start --corner ss_bcs_hot_high --out build/crossings/ss_bcs_hot_high/en_start_code0 -j 1 --samples 0 --at code=0` |
+| ss_bcs_hot_high | en_start code=0 | vref_v | 0.5614 V | 0.52 to 0.68 V | met | `signoff sim build/crossings/sbgr_crossings.toml en_start --corner ss_bcs_hot_high --out build/crossings/ss_bcs_hot_high/en_start_code0 -j 1 --samples 0 --at code=0` |
+| ss_bcs_hot_high | en_start code=15 | time_us | 19.67 us | at most 50 us | met | `signoff sim build/crossings/sbgr_crossings.toml en_start --corner ss_bcs_hot_high --out build/crossings/ss_bcs_hot_high/en_start_code15 -j 1 --samples 0 --at code=15` |
+| ss_bcs_hot_high | en_start code=15 | vref_v | 0.6328 V | 0.52 to 0.68 V | met | `signoff sim build/crossings/sbgr_crossings.toml en_start --corner ss_bcs_hot_high --out build/crossings/ss_bcs_hot_high/en_start_code15 -j 1 --samples 0 --at code=15` |
+| ss_bcs_hot_high | loop | pm_deg | 64.64 deg | at least 55 deg | met | `signoff sim build/crossings/sbgr_crossings.toml loop --corner ss_bcs_hot_high --out build/crossings/ss_bcs_hot_high/loop -j 1 --samples 0` |
+| ss_bcs_hot_high | psrr | psrr_db | 46.39 dB | at least 34 dB | met | `signoff sim build/crossings/sbgr_crossings.toml psrr --corner ss_bcs_hot_high --out build/crossings/ss_bcs_hot_high/psrr -j 1 --samples 0` |
 | ss_bcs_hot_high | start_window | release_v | 0.503 V | 0.37 to 0.545 V | met | `signoff sim build/crossings/sbgr_crossings.toml start_window --corner ss_bcs_hot_high --out build/crossings/ss_bcs_hot_high/start_window -j 1 --samples 0` |
 | ss_bcs_hot_high | trim_switch | ron_ohm | 131.3 Ohm | at most 300 Ohm | met | `signoff sim build/crossings/sbgr_crossings.toml trim_switch --corner ss_bcs_hot_high --out build/crossings/ss_bcs_hot_high/trim_switch -j 1 --samples 0` |
-| ff_wcs_cold_low | op | vref_v | 0.6041 V | 0.582 to 0.618 V | met | `signoff sim build/crossings/sbgr_crossings.toml op --corner ff_wcs_cold_low --out build/crossings/ff_wcs_cold_low/op -j 1 --samples 0` |
-| ff_wcs_cold_low | startup | time_us | 10.93 us | at most 50 us | met | `signoff sim build/crossings/sbgr_crossings.toml startup --corner ff_wcs_cold_low --out build/crossings/ff_wcs_cold_low/startup -j 1 --samples 0` |
-| ff_wcs_cold_low | startup | vref_v | 0.6041 V | 0.582 to 0.618 V | met | `signoff sim build/crossings/sbgr_crossings.toml startup --corner ff_wcs_cold_low --out build/crossings/ff_wcs_cold_low/startup -j 1 --samples 0` |
-| ff_wcs_cold_low | en_start code=0 | time_us | 13.3 us | at most 50 us | met | `signoff sim build/crossings/sbgr_crossings.toml en_start --corner ff_wcs_cold_low --out build/crossings/ff_wcs_cold_low/en_start_code0 -j 1 --samples 0 --at code=0` |
-| ff_wcs_cold_low | en_start code=0 | vref_v | 0.5659 V | 0.52 to 0.68 V | met | `signoff sim build/crossings/sbgr_crossings.toml en_start --corner ff_wcs_cold_low --out build/crossings/ff_wcs_cold_low/en_start_code0 -j 1 --samples 0 --at code=0` |
-| ff_wcs_cold_low | en_start code=15 | time_us | 10.06 us | at most 50 us | met | `signoff sim build/crossings/sbgr_crossings.toml en_start --corner ff_wcs_cold_low --out build/crossings/ff_wcs_cold_low/en_start_code15 -j 1 --samples 0 --at code=15` |
-| ff_wcs_cold_low | en_start code=15 | vref_v | 0.6373 V | 0.52 to 0.68 V | met | `signoff sim build/crossings/sbgr_crossings.toml en_start --corner ff_wcs_cold_low --out build/crossings/ff_wcs_cold_low/en_start_code15 -j 1 --samples 0 --at code=15` |
-| ff_wcs_cold_low | loop | pm_deg | 70.2 deg | at least 55 deg | met | `signoff sim build/crossings/sbgr_crossings.toml loop --corner ff_wcs_cold_low --out build/crossings/ff_wcs_cold_low/loop -j 1 --samples 0` |
-| ff_wcs_cold_low | psrr | psrr_db | 44.25 dB | at least 34 dB | met | `signoff sim build/crossings/sbgr_crossings.toml psrr --corner ff_wcs_cold_low --out build/crossings/ff_wcs_cold_low/psrr -j 1 --samples 0` |
+| ff_wcs_cold_low | op | vref_v | 0.6037 V | 0.582 to 0.618 V | met | `signoff sim build/crossings/sbgr_crossings.toml op --corner ff_wcs_cold_low --out build/crossings/ff_wcs_cold_low/op -j 1 --samples 0` |
+| ff_wcs_cold_low | startup | time_us | 9.526 us | at most 50 us | met | `signoff sim build/crossings/sbgr_crossings.toml startup --corner ff_wcs_cold_low --out build/crossings/ff_wcs_cold_low/startup -j 1 --samples 0` |
+| ff_wcs_cold_low | startup | vref_v | 0.6037 V | 0.582 to 0.618 V | met | `signoff sim build/crossings/sbgr_crossings.toml startup --corner ff_wcs_cold_low --out build/crossings/ff_wcs_cold_low/startup -j 1 --samples 0` |
+| ff_wcs_cold_low | en_start code=0 | time_us | 11.97 us | at most 50 us | met | `signoff sim build/crossings/sbgr_crossings.toml en_start --corner ff_wcs_cold_low --out build/crossings/ff_wcs_cold_low/en_start_code0 -j 1 --samples 0 --at code=0` |
+| ff_wcs_cold_low | en_start code=0 | vref_v | 0.5655 V | 0.52 to 0.68 V | met | `signoff sim build/crossings/sbgr_crossings.toml en_start --corner ff_wcs_cold_low --out build/crossings/ff_wcs_cold_low/en_start_code0 -j 1 --samples 0 --at code=0` |
+| ff_wcs_cold_low | en_start code=15 | time_us | 12.39 us | at most 50 us | met | `signoff sim build/crossings/sbgr_crossings.toml en_start --corner ff_wcs_cold_low --out build/crossings/ff_wcs_cold_low/en_start_code15 -j 1 --samples 0 --at code=15` |
+| ff_wcs_cold_low | en_start code=15 | vref_v | 0.6369 V | 0.52 to 0.68 V | met | `signoff sim build/crossings/sbgr_crossings.toml en_start --corner ff_wcs_cold_low --out build/crossings/ff_wcs_cold_low/en_start_code15 -j 1 --samples 0 --at code=15` |
+| ff_wcs_cold_low | loop | pm_deg | 82.66 deg | at least 55 deg | met | `signoff sim build/crossings/sbgr_crossings.toml loop --corner ff_wcs_cold_low --out build/crossings/ff_wcs_cold_low/loop -j 1 --samples 0` |
+| ff_wcs_cold_low | psrr | psrr_db | 43.57 dB | at least 34 dB | met | `signoff sim build/crossings/sbgr_crossings.toml psrr --corner ff_wcs_cold_low --out build/crossings/ff_wcs_cold_low/psrr -j 1 --samples 0` |
 | ff_wcs_cold_low | start_window | release_v | 0.408 V | 0.37 to 0.545 V | met | `signoff sim build/crossings/sbgr_crossings.toml start_window --corner ff_wcs_cold_low --out build/crossings/ff_wcs_cold_low/start_window -j 1 --samples 0` |
 | ff_wcs_cold_low | trim_switch | ron_ohm | 95.05 Ohm | at most 300 Ohm | met | `signoff sim build/crossings/sbgr_crossings.toml trim_switch --corner ff_wcs_cold_low --out build/crossings/ff_wcs_cold_low/trim_switch -j 1 --samples 0` |
-| ff_wcs_cold_high | op | vref_v | 0.6037 V | 0.582 to 0.618 V | met | `signoff sim build/crossings/sbgr_crossings.toml op --corner ff_wcs_cold_high --out build/crossings/ff_wcs_cold_high/op -j 1 --samples 0` |
-| ff_wcs_cold_high | startup | time_us | 8.376 us | at most 50 us | met | `signoff sim build/crossings/sbgr_crossings.toml startup --corner ff_wcs_cold_high --out build/crossings/ff_wcs_cold_high/startup -j 1 --samples 0` |
-| ff_wcs_cold_high | startup | vref_v | 0.6037 V | 0.582 to 0.618 V | met | `signoff sim build/crossings/sbgr_crossings.toml startup --corner ff_wcs_cold_high --out build/crossings/ff_wcs_cold_high/startup -j 1 --samples 0` |
-| ff_wcs_cold_high | en_start code=0 | time_us | 13.89 us | at most 50 us | met | `signoff sim build/crossings/sbgr_crossings.toml en_start --corner ff_wcs_cold_high --out build/crossings/ff_wcs_cold_high/en_start_code0 -j 1 --samples 0 --at code=0` |
-| ff_wcs_cold_high | en_start code=0 | vref_v | 0.5654 V | 0.52 to 0.68 V | met | `signoff sim build/crossings/sbgr_crossings.toml en_start --corner ff_wcs_cold_high --out build/crossings/ff_wcs_cold_high/en_start_code0 -j 1 --samples 0 --at code=0` |
-| ff_wcs_cold_high | en_start code=15 | time_us | 10.39 us | at most 50 us | met | `signoff sim build/crossings/sbgr_crossings.toml en_start --corner ff_wcs_cold_high --out build/crossings/ff_wcs_cold_high/en_start_code15 -j 1 --samples 0 --at code=15` |
-| ff_wcs_cold_high | en_start code=15 | vref_v | 0.6371 V | 0.52 to 0.68 V | met | `signoff sim build/crossings/sbgr_crossings.toml en_start --corner ff_wcs_cold_high --out build/crossings/ff_wcs_cold_high/en_start_code15 -j 1 --samples 0 --at code=15` |
-| ff_wcs_cold_high | loop | pm_deg | 70.13 deg | at least 55 deg | met | `signoff sim build/crossings/sbgr_crossings.toml loop --corner ff_wcs_cold_high --out build/crossings/ff_wcs_cold_high/loop -j 1 --samples 0` |
-| ff_wcs_cold_high | psrr | psrr_db | 46.22 dB | at least 34 dB | met | `signoff sim build/crossings/sbgr_crossings.toml psrr --corner ff_wcs_cold_high --out build/crossings/ff_wcs_cold_high/psrr -j 1 --samples 0` |
+| ff_wcs_cold_high | op | vref_v | 0.6033 V | 0.582 to 0.618 V | met | `signoff sim build/crossings/sbgr_crossings.toml op --corner ff_wcs_cold_high --out build/crossings/ff_wcs_cold_high/op -j 1 --samples 0` |
+| ff_wcs_cold_high | startup | time_us | 10.41 us | at most 50 us | met | `signoff sim build/crossings/sbgr_crossings.toml startup --corner ff_wcs_cold_high --out build/crossings/ff_wcs_cold_high/startup -j 1 --samples 0` |
+| ff_wcs_cold_high | startup | vref_v | 0.6033 V | 0.582 to 0.618 V | met | `signoff sim build/crossings/sbgr_crossings.toml startup --corner ff_wcs_cold_high --out build/crossings/ff_wcs_cold_high/startup -j 1 --samples 0` |
+| ff_wcs_cold_high | en_start code=0 | time_us | 12.61 us | at most 50 us | met | `signoff sim build/crossings/sbgr_crossings.toml en_start --corner ff_wcs_cold_high --out build/crossings/ff_wcs_cold_high/en_start_code0 -j 1 --samples 0 --at code=0` |
+| ff_wcs_cold_high | en_start code=0 | vref_v | 0.565 V | 0.52 to 0.68 V | met | `signoff sim build/crossings/sbgr_crossings.toml en_start --corner ff_wcs_cold_high --out build/crossings/ff_wcs_cold_high/en_start_code0 -j 1 --samples 0 --at code=0` |
+| ff_wcs_cold_high | en_start code=15 | time_us | 13.18 us | at most 50 us | met | `signoff sim build/crossings/sbgr_crossings.toml en_start --corner ff_wcs_cold_high --out build/crossings/ff_wcs_cold_high/en_start_code15 -j 1 --samples 0 --at code=15` |
+| ff_wcs_cold_high | en_start code=15 | vref_v | 0.6367 V | 0.52 to 0.68 V | met | `signoff sim build/crossings/sbgr_crossings.toml en_start --corner ff_wcs_cold_high --out build/crossings/ff_wcs_cold_high/en_start_code15 -j 1 --samples 0 --at code=15` |
+| ff_wcs_cold_high | loop | pm_deg | 82.84 deg | at least 55 deg | met | `signoff sim build/crossings/sbgr_crossings.toml loop --corner ff_wcs_cold_high --out build/crossings/ff_wcs_cold_high/loop -j 1 --samples 0` |
+| ff_wcs_cold_high | psrr | psrr_db | 45.48 dB | at least 34 dB | met | `signoff sim build/crossings/sbgr_crossings.toml psrr --corner ff_wcs_cold_high --out build/crossings/ff_wcs_cold_high/psrr -j 1 --samples 0` |
 | ff_wcs_cold_high | start_window | release_v | 0.501 V | 0.37 to 0.545 V | met | `signoff sim build/crossings/sbgr_crossings.toml start_window --corner ff_wcs_cold_high --out build/crossings/ff_wcs_cold_high/start_window -j 1 --samples 0` |
 | ff_wcs_cold_high | trim_switch | ron_ohm | 62.21 Ohm | at most 300 Ohm | met | `signoff sim build/crossings/sbgr_crossings.toml trim_switch --corner ff_wcs_cold_high --out build/crossings/ff_wcs_cold_high/trim_switch -j 1 --samples 0` |

@@ -92,6 +92,10 @@ The narrow case is sf at -40 C and 1.32 V with pins 0000, where the release lies
 
 The en_start deck (en step on a settled supply, code 1000) was run on the full schematic outside signoff at tt, slow_cold and fast_hot. VREF settled to 0.595 to 0.601 V, entering the 1 % band around 0.600 V 6 to 11 us after the en edge. With the injector's drain left open, VREF stayed at 0.3 mV at tt, so the starter alone brings the core out of its zero state.
 
+## Overshoot at start
+
+While the starter holds the amplifier's output stage off, the injector pulls the gate net down faster than VREF can follow through R2 and its 2 pF load, so VREF overshoots before the release and the amplifier then brings it back. In the `.ci/run` of commit b255323 (core extracted) the peak of VREF in the start-up and en start testbenches reached 1.25 V at fast_hot, -40 C, pins 1111, and 1.15 V at tt over the mismatch run, against a supply of 1.32 and 1.2 V. VREF settles within the start-up limits every time, and no row of the specification limits the peak, so an ADC that samples VREF must wait for the start-up time after en or the supply rises.
+
 ## Not run
 
 The sign-off rows are run by the sign-off configuration, and the crossings by their own run. No mismatch run was made at the skewed corners. The starter is simulated as a schematic, because only the core is drawn.
