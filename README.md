@@ -52,6 +52,8 @@ Targets above the limits that are missed: the 65 degree phase margin at fast_hot
 
 The corner crossings (ss cold at 1.32 V, ss and ff hot at 1.08 V, ff cold at 1.08 V, sf and fs at every temperature and supply end, and the passive extremes against both transistor extremes) are run by `make crossings` outside CI and recorded in doc/crossings.md. The starter's release leaves its window at sf, -40 C, 1.32 V and at fs, 85 C, 1.08 V, while the whole reference still starts there. This stands in signoff/pending.
 
+During start-up VREF overshoots towards the supply (up to 1.25 V at fast_hot) before it settles, so the ADC must not use VREF before the start-up time has passed (doc/notes/starter.md).
+
 The real-number model and the trim register with its flow are not built yet. signoff/pending lists them with every other open item.
 
 ## Pins
