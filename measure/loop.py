@@ -1,25 +1,19 @@
 import numpy as np
 
 from . import MeasureError
+from .tone import phasor
 from .wrdata import read_wrdata, require_increasing
 
 PERIODS = 3
 
 
-def phasor(time, values, start, frequency):
-    # the first period settles; offset, slope, the tone and its second and third
-    # harmonics are fitted together over the other two
+def window_phasor(time, values, start, frequency):
+    # the first period of each tone settles, the other two are fitted
     begin, end = start + 1 / frequency, start + PERIODS / frequency
-    inside = (time >= begin) & (time <= end)
-    if np.count_nonzero(inside) < 40 * (PERIODS - 1):
-        raise MeasureError(f"{np.count_nonzero(inside)} samples in the {frequency:g} Hz window")
-    t = time[inside] - begin
-    angle = 2 * np.pi * frequency * t
-    columns = [np.ones_like(t), t]
-    for harmonic in (1, 2, 3):
-        columns += [np.cos(harmonic * angle), np.sin(harmonic * angle)]
-    fit, *_ = np.linalg.lstsq(np.column_stack(columns), values[inside], rcond=None)
-    return fit[2] - 1j * fit[3]
+    samples = np.count_nonzero((time >= begin) & (time <= end))
+    if samples < 40 * (PERIODS - 1):
+        raise MeasureError(f"{samples} samples in the {frequency:g} Hz window")
+    return phasor(time, values, begin, end, frequency)
 
 
 def loop_gain(v_xo, v_xi, i_probe):
@@ -87,13 +81,13 @@ def measure(folder):
 
     xo, xi, probe = [], [], []
     for frequency, v_start, i_start in tones:
-        injected = phasor(time, v_xi - v_xo, v_start, frequency)
-        current = phasor(time, i_inject, i_start, frequency)
+        injected = window_phasor(time, v_xi - v_xo, v_start, frequency)
+        current = window_phasor(time, i_inject, i_start, frequency)
         if abs(injected) == 0 or abs(current) == 0:
             raise MeasureError(f"no tone injected at {frequency:g} Hz")
-        xo.append(phasor(time, v_xo, v_start, frequency) / injected)
-        xi.append(phasor(time, v_xi, v_start, frequency) / injected)
-        probe.append(phasor(time, i_probe, i_start, frequency) / current)
+        xo.append(window_phasor(time, v_xo, v_start, frequency) / injected)
+        xi.append(window_phasor(time, v_xi, v_start, frequency) / injected)
+        probe.append(window_phasor(time, i_probe, i_start, frequency) / current)
 
     t = loop_gain(np.array(xo), np.array(xi), np.array(probe))
     if not np.isfinite(t).all():

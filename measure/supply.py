@@ -1,7 +1,7 @@
 import numpy as np
 
 from . import MeasureError
-from .wrdata import read_numbers, read_wrdata, require_increasing
+from .wrdata import check_window, read_numbers, read_wrdata, require_increasing
 
 
 def window_mean(time, current, start, end):
@@ -19,12 +19,7 @@ def measure(folder):
     start, end = read_numbers(folder / "iq.window", 2)
     require_increasing(time, path)
 
-    if not start < end:
-        raise MeasureError(f"window {start:g} to {end:g} s ends before it starts")
-    if start < time[0] or end > time[-1]:
-        raise MeasureError(
-            f"window {start:g} to {end:g} s is not inside {time[0]:g} to {time[-1]:g} s")
-    samples = np.count_nonzero((time >= start) & (time <= end))
+    samples = check_window(time, start, end)
     if samples < 3:
         raise MeasureError(f"window holds {samples} samples, at least 3 needed")
 

@@ -61,3 +61,12 @@ def drop_repeated_times(time, values, path):
         raise MeasureError(f"{path.name}: the time falls somewhere")
     keep = np.append(np.diff(time) > 0, True)
     return time[keep], values[keep]
+
+
+def check_window(time, start, end):
+    if not start < end:
+        raise MeasureError(f"window {start:g} to {end:g} s ends before it starts")
+    if start < time[0] or end > time[-1]:
+        raise MeasureError(
+            f"window {start:g} to {end:g} s is not inside {time[0]:g} to {time[-1]:g} s")
+    return np.count_nonzero((time >= start) & (time <= end))
