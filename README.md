@@ -14,7 +14,7 @@ sbgr is a 0.600 V voltage reference with a 1.0 uA bias-current output for the AD
 
 ## Results
 
-Every figure below comes from the `.ci/run` of commit b255323 on a clean clone of this repository, which took 23.9 minutes on 8 cores. The rows of signoff/sbgr.toml ran with sbgr_core drawn and extracted (capacitance only) and the other three blocks as schematics, at the corners tt (1.2 V, 27 C), slow_cold (ss, wcs, 1.08 V, -40 C) and fast_hot (ff, bcs, 1.32 V, 85 C). signoff marks these rows "on the schematic" because three of the four blocks have no layout. The mismatch rows ran 30 fixed-seed samples at tt on the same netlists. The range gives the least and greatest value over the corners and the temperatures each row names.
+Every figure below comes from the `.ci/run` of commit d479c71 on a clean clone of this repository, which took 23.5 minutes on 8 cores (an earlier run of commit b255323, with the same circuits and testbenches, gave the same figures). The rows of signoff/sbgr.toml ran with sbgr_core drawn and extracted (capacitance only) and the other three blocks as schematics, at the corners tt (1.2 V, 27 C), slow_cold (ss, wcs, 1.08 V, -40 C) and fast_hot (ff, bcs, 1.32 V, 85 C). signoff marks these rows "on the schematic" because three of the four blocks have no layout. The mismatch rows ran 30 fixed-seed samples at tt on the same netlists. The range gives the least and greatest value over the corners and the temperatures each row names.
 
 | figure | limit | result | where the worst case is |
 |---|---|---|---|
