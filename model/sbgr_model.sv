@@ -32,9 +32,13 @@ module sbgr_model (
   real n_r1;         // units from va to vss
   real n_r0;         // units from vb to q2
   real n_r2;         // units from vref to vss at code 0
+  real tap;          // divider tap as a share of va
+  real offset;       // V, amplifier input offset ta - tb at t_ref
+  real offset_tc;    // V/K
   real lambda_0;     // 1/V, pmos output conductance at t_ref
   real lambda_1;     // 1/V/K
-  real v_bias_pin;   // V, the bias pin under its load
+  real v_bias_pin;   // V, the bias pin under its load at t_ref
+  real v_bias_pin_tc; // V/K
   real vdd_ref;      // V, supply of the block simulations
   real line;         // V/V, from the whole circuit's line run
   real vdd_on;       // V, supply above which the reference runs
@@ -62,9 +66,13 @@ module sbgr_model (
     else if (key == "n_r1") n_r1 = x;
     else if (key == "n_r0") n_r0 = x;
     else if (key == "n_r2") n_r2 = x;
+    else if (key == "tap") tap = x;
+    else if (key == "offset") offset = x;
+    else if (key == "offset_tc") offset_tc = x;
     else if (key == "lambda_0") lambda_0 = x;
     else if (key == "lambda_1") lambda_1 = x;
     else if (key == "v_bias_pin") v_bias_pin = x;
+    else if (key == "v_bias_pin_tc") v_bias_pin_tc = x;
     else if (key == "vdd_ref") vdd_ref = x;
     else if (key == "line") line = x;
     else if (key == "vdd_on") vdd_on = x;
@@ -73,6 +81,8 @@ module sbgr_model (
   endfunction
 
   // read the parameter file
+  logic loaded = 1'b0;
+
   initial begin
     if (!$value$plusargs("sbgr_params=%s", path))
       $fatal(1, "sbgr_model: no +sbgr_params=FILE");
@@ -89,8 +99,9 @@ module sbgr_model (
         $fatal(1, "sbgr_model: unreadable line in %s after %0d parameters", path, count);
     end
     $fclose(fd);
-    if (count != 21)
-      $fatal(1, "sbgr_model: %s holds %0d parameters, not 21", path, count);
+    if (count != 25)
+      $fatal(1, "sbgr_model: %s holds %0d parameters, not 25", path, count);
+    loaded = 1'b1;
   end
 
   // signed trim code from the offset-binary pins
@@ -106,7 +117,7 @@ module sbgr_model (
 
   always begin
     running = 1'b0;
-    wait (good);
+    wait (loaded && good);
     fork
       #(t_start * 1.0e3);
       wait (!good);
@@ -124,6 +135,8 @@ module sbgr_model (
   real vbe1;
   real dvbe;
   real r;
+  real ptat;
+  real delta;
   real current;
   real lambda;
   real vref0;
@@ -137,7 +150,14 @@ module sbgr_model (
     r = r_unit * (1.0 + r_tc1 * (t - t_ref) + r_tc2 * (t - t_ref) ** 2);
 
     // each core branch: the va divider plus the ptat current through r0
-    current = vbe1 / (n_r1 * r) + dvbe / (n_r0 * r);
+    ptat = dvbe / (n_r0 * r);
+    current = vbe1 / (n_r1 * r) + ptat;
+
+    // the amplifier's offset holds vb delta below va; the vb branch then carries delta/r1
+    // more, and its larger current takes nf vt delta/(r1 ptat) off the vbe difference
+    delta = (offset + offset_tc * (t - t_ref)) / tap;
+    current = current - delta * (1.0 / (n_r0 * r) + 1.0 / (n_r1 * r)
+                                 + nf * vt / (n_r0 * r * n_r1 * r * ptat));
 
     // mp3 sits at vref and mp1 at va = vbe1, so vref = i r2 (1 + lambda (vref - vbe1))
     lambda = lambda_0 + lambda_1 * (t - t_ref);
@@ -148,7 +168,7 @@ module sbgr_model (
 
     if (running && (^{t3, t2, t1, t0} !== 1'bx)) begin
       vref = vref0 * trim;
-      ibias = current * (1.0 + lambda * (v_bias_pin - vbe1));
+      ibias = current * (1.0 + lambda * (v_bias_pin + v_bias_pin_tc * (t - t_ref) - vbe1));
     end else begin
       vref = 0.0;
       ibias = 0.0;
