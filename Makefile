@@ -3,7 +3,7 @@ CORE_CONFIG := signoff/sbgr_core.toml
 PYTHON := python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all build layout layout-png op test deps signoff crossings mismatch-groups clean
+.PHONY: all build layout layout-png op test deps signoff flow crossings mismatch-groups clean
 
 all: build layout
 
@@ -31,6 +31,10 @@ test: build deps
 signoff: build layout
 	signoff run $(SIGNOFF_CONFIG)
 	signoff run $(CORE_CONFIG)
+
+# the trim register through the OpenROAD flow, timed at the slow and fast corners
+flow:
+	bash flow/run.sh build/flow
 
 # corner crossings on the short testbenches, outside CI, written to doc/crossings.md
 crossings: build layout

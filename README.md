@@ -54,7 +54,7 @@ The corner crossings (ss cold at 1.32 V, ss and ff hot at 1.08 V, ff cold at 1.0
 
 During start-up VREF overshoots towards the supply (up to 1.25 V at fast_hot) before it settles, so the ADC must not use VREF before the start-up time has passed (doc/notes/starter.md).
 
-The real-number model and the trim register with its flow are not built yet. signoff/pending lists them with every other open item.
+The real-number model and the testbenches of the trim register are not built yet. signoff/pending lists them with every other open item.
 
 ## Pins
 
@@ -78,6 +78,12 @@ The tests (the measurement code and the netlist checks) run with:
 
     make test
 
+The trim register (rtl/sbgr_trim.sv) goes through the OpenROAD flow on ihp-sg13g2 with a 20 ns clock, from synthesis to GDS on a 60 by 60 um die, with:
+
+    make flow
+
+It writes build/flow/ and prints the worst setup or hold slack at the slow and at the fast corner, each with a 5 % derate, and the count of routing, antenna and DRC violations, less the density rules, which are judged on the chip after its fill. These are the figures of the bench flow in signoff/sbgr.toml. The run takes about a minute on two threads.
+
 `make signoff` runs both sign-off configurations, as CI does in `.ci/run`. `make layout` writes build/layout/sbgr_core.gds, `make layout-png` the plot above, `make crossings` the corner crossings (about 50 minutes on 7 cores), and `make mismatch-groups` the mismatch decomposition.
 
 ## Layout of the repository
@@ -88,6 +94,8 @@ The tests (the measurement code and the netlist checks) run with:
 | layout/ | the KLayout script of the drawn core, its plot, and the own LU.b and wide-metal measurement |
 | benches/ | ngspice testbenches, one a figure group, the shared fixture, the crossing run and the mismatch decomposition |
 | measure/ | the Python code that turns testbench data into figures |
+| rtl/ | the trim register |
+| flow/ | the OpenROAD flow of the trim register, its constraints and the code that reads its reports |
 | signoff/ | the two sign-off configurations, the locked limits and the pending list |
 | tests/ | tests of the measurement code, the rule script and the netlists, the test cases and the planted faults |
 | doc/ | the design review table, design notes, the corner crossings and the layout plot |
