@@ -3,7 +3,7 @@ CORE_CONFIG := signoff/sbgr_core.toml
 PYTHON := python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all build layout layout-png op test deps signoff crossings mismatch-groups clean
+.PHONY: all build layout layout-png op logic test deps signoff crossings mismatch-groups clean
 
 all: build layout
 
@@ -20,6 +20,11 @@ layout-png: layout
 
 op: build layout
 	signoff sim $(SIGNOFF_CONFIG) op --corner tt
+
+# trim register testbench and reset test in Icarus
+logic:
+	mkdir -p build/logic
+	cd build/logic && bash ../../benches/logic/run.sh
 
 deps:
 	$(PYTHON) -m pytest --version >/dev/null 2>&1 || $(PYTHON) -m pip install -q pytest

@@ -54,7 +54,7 @@ The corner crossings (ss cold at 1.32 V, ss and ff hot at 1.08 V, ff cold at 1.0
 
 During start-up VREF overshoots towards the supply (up to 1.25 V at fast_hot) before it settles, so the ADC must not use VREF before the start-up time has passed (doc/notes/starter.md).
 
-The real-number model and the trim register with its flow are not built yet. signoff/pending lists them with every other open item.
+The trim register and its logic testbench are built (see Trim register below). The real-number model's own bench and the register's flow are not built yet. signoff/pending lists them with every other open item.
 
 ## Pins
 
@@ -66,6 +66,34 @@ The real-number model and the trim register with its flow are not built yet. sig
 | vref | out | 0.600 V at code 0, unbuffered (about 600 kOhm), at most 2 pF and one gate |
 | ibias | out | 1.0 uA sourced into the next stage's NMOS mirror |
 
+## Trim register
+
+The trim register sbgr_trim (rtl/sbgr_trim.sv) holds the trim code and drives t3..t0. While load is high, the rising edge of clk loads trim_in, a two's complement code from -8 to +7. rst_n clears the code to 0 (pins 1000) without a clock edge. One register drives all four pins, so they change together on one edge.
+
+| port | direction | function |
+|---|---|---|
+| clk | in | load clock |
+| rst_n | in | asynchronous reset to code 0, active low |
+| load | in | high loads trim_in on the next rising edge of clk |
+| trim_in[3:0] | in | trim code, two's complement |
+| t3..t0 | out | code + 8 in offset binary, to the pins of sbgr |
+
+The self-checking testbench benches/logic/sbgr_trim_tb.sv runs the register with the real-number model at 1.2 V and 27 C and a 50 MHz clock, on the hand-written parameter set described in tests/cases/README.md. It makes 102 checks and counts the failures:
+
+| check | pass condition |
+|---|---|
+| power-on reset | pins 1000, VREF zero until the start-up delay and then within 1 uV of the model's code-0 value |
+| every code, loaded in a fixed unsorted order | pins at code + 8, VREF within 1 uV of VREF0 (125 + c) / 125, and the moving pins change once, on the loading edge |
+| monotonic | VREF rises from every code to the next |
+| hold | with load low, a new trim_in moves neither the pins nor VREF |
+| en | VREF and IBIAS are zero at once after en falls, VREF stays zero until the start-up delay after en rises, and then returns to the held code's value |
+| reset in mid-run | pins 1000 and VREF0 1 ns after rst_n falls between clock edges, and code 0 held while rst_n is low with load high |
+| edges | the pins, and VREF while codes are loaded, never change away from a rising clk or falling rst_n edge |
+
+The reset test benches/logic/sbgr_trim_reset_tb.sv holds clk, load and trim_in at x, pulses rst_n low and counts the outputs left x or z. `make logic` compiles and runs both with Icarus Verilog in build/logic, and prints `failures` and `unknowns`. signoff runs the same script as the bench logic for the rows logic_bench and logic_reset. The script stops with an error and prints no figure when a testbench fails to compile, stops on a fatal error, does not reach its end, or reports another number of checks than the script expects.
+
+Both figures were 0 on this commit, from `make logic` and from a signoff run of the two logic rows alone. The planted fault tests/faults/trim_reset_minus8.patch, a reset to code -8 (pins 0000), gave failures = 6. signoff's fault check, run on a configuration that held only the logic bench and this fault, found it caught by logic_bench. The whole sign-off has not been run with these rows.
+
 ## Use
 
 The project needs ngspice 45, the IHP SG13G2 PDK under `$PDK_ROOT` (default /opt/pdk), KLayout with its Python module (`$PYTHON_EXE`, default /opt/eda/bin/python3), Magic and Netgen for the extraction, python3 with numpy, and the sign-off command `signoff`, which is installed on the design machines and is not part of this repository. Only a last line of `SIGNOFF PASS` from `signoff run` means signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list.
@@ -74,7 +102,9 @@ The main job draws the core and runs the operating-point testbench at tt with th
 
     make op
 
-The tests (the measurement code and the netlist checks) run with:
+`make logic` runs the trim register's testbench and reset test, which need Icarus Verilog 13 (iverilog and vvp).
+
+The tests (the measurement code, the netlist checks and the logic bench script) run with:
 
     make test
 
@@ -86,7 +116,8 @@ The tests (the measurement code and the netlist checks) run with:
 |---|---|
 | circuits/ | one subcircuit a block: sbgr_core (typed out by gen_core.py), sbgr_amp, sbgr_start, sbgr_out, and the top sbgr |
 | layout/ | the KLayout script of the drawn core, its plot, and the own LU.b and wide-metal measurement |
-| benches/ | ngspice testbenches, one a figure group, the shared fixture, the crossing run and the mismatch decomposition |
+| benches/ | ngspice testbenches, one a figure group, the shared fixture, the crossing run and the mismatch decomposition, and in benches/logic the Icarus testbenches of the trim register with their script |
+| rtl/ | the trim register sbgr_trim |
 | measure/ | the Python code that turns testbench data into figures |
 | signoff/ | the two sign-off configurations, the locked limits and the pending list |
 | tests/ | tests of the measurement code, the rule script and the netlists, the test cases and the planted faults |
