@@ -56,6 +56,14 @@ def parameters(words):
     return values
 
 
+def plain_number(word):
+    try:
+        parse(word, "")
+    except MeasureError:
+        return False
+    return True
+
+
 class Core:
     """Devices of sbgr_core as a netlist holds them, extracted or typed out."""
 
@@ -74,7 +82,7 @@ class Core:
                 continue
             if kind == "r":
                 # the extractor's own leak to ground on floating nets
-                if len(words) < 4 or float(words[3]) < 1e12:
+                if len(words) != 4 or not plain_number(words[3]) or float(words[3]) < 1e12:
                     raise MeasureError(f"unexpected resistor: {line}")
                 continue
             if kind != "x":
