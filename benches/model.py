@@ -154,24 +154,29 @@ def fixture(header, netlist):
             f".param level={SWEEP_VDD}\nvsup vs 0 pwl(0 0 1u 0 11u {{level}})\neen enp 0 vdd 0 1\n")
 
 
-def whole_deck(header, netlist, temp, code_runs):
-    body = [fixture(header, netlist), ".control", "set num_threads=1", "set numdgt=10"]
+def settle(tag, label):
+    return ["tran 50n " + SETTLED, f"meas tran vref_now find v(vref) at={SETTLED}",
+            f"meas tran ibias_now find i(vmirror) at={SETTLED}",
+            f"echo {tag} {label} $&vref_now $&ibias_now", "destroy all"]
 
-    def settle(tag, label):
-        return ["tran 50n " + SETTLED, f"meas tran vref_now find v(vref) at={SETTLED}",
-                f"meas tran ibias_now find i(vmirror) at={SETTLED}",
-                f"echo {tag} {label} $&vref_now $&ibias_now", "destroy all"]
 
+def sweep_deck(header, netlist):
+    body = [fixture(header, netlist), ".control", "set num_threads=1"]
     for t in TEMPS:
         body += [f"option temp = {t}"] + settle("sweep", t)
-    body += [f"option temp = {temp}"]
+    body += [".endc"]
+    return deck("sbgr over temperature", header, netlist, "\n".join(body))
+
+
+def line_deck(header, netlist, temp, code_runs):
+    body = [fixture(header, netlist), ".control", "set num_threads=1", f"option temp = {temp}"]
     for level in LINE_VDD:
         body += [f"alterparam level = {level}", "reset"] + settle("line", level)
     body += [f"alterparam level = {SWEEP_VDD}", "option temp = 27"]
     for code in code_runs:
         body += [f"alterparam code = {code + 8}", "reset"] + settle("trim", code)
     body += [".endc"]
-    return deck("sbgr over temperature, supply and code", header, netlist, "\n".join(body))
+    return deck("sbgr over supply and code", header, netlist, "\n".join(body))
 
 
 def startup_deck(header, netlist, vdd):
@@ -223,7 +228,8 @@ def main():
 
     # whole circuit, started first because it runs longest
     code_runs = [0] + TRIM_CODES
-    whole = start(folder, "whole", whole_deck(header, netlist, corner_temp, code_runs))
+    sweep = start(folder, "sweep", sweep_deck(header, netlist))
+    line = start(folder, "line", line_deck(header, netlist, corner_temp, code_runs))
     ramp = start(folder, "startup", startup_deck(header, netlist, corner_vdd))
 
     # unit resistor, then the bipolars at the currents that the core equations give them
@@ -282,7 +288,7 @@ def main():
                  "pin_mv": residuals["pin_mv"] * 1e3, "offset_mv": residuals["offset_mv"] * 1e3}
 
     # line and start-up from the whole circuit
-    text = finish(folder, "whole", whole)
+    text = finish(folder, "line", line)
     line_rows = sbgr.tagged(text, "line", 3)
     if len(line_rows) != len(LINE_VDD):
         raise MeasureError(f"{len(line_rows)} line points, expected {len(LINE_VDD)}")
@@ -306,7 +312,8 @@ def main():
     # model against transistors
     points = [(t, SWEEP_VDD, 0) for t in TEMPS] + [(27, SWEEP_VDD, c) for c in TRIM_CODES]
     answers = model_run(folder, points)
-    sweep_rows = sbgr.by_temperature(sbgr.tagged(text, "sweep", 3), TEMPS, "whole circuit")
+    sweep_rows = sbgr.by_temperature(sbgr.tagged(finish(folder, "sweep", sweep), "sweep", 3), TEMPS,
+                                     "whole circuit")
     trim_rows = sbgr.tagged(text, "trim", 3)
     if len(trim_rows) != len(code_runs) or list(trim_rows[:, 0]) != code_runs:
         raise MeasureError(f"trim runs {list(trim_rows[:, 0])}, expected {code_runs}")

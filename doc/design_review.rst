@@ -80,13 +80,13 @@ The plan was worked through case by case before design, again after a second rea
    * - D2
      - An ideal PTAT term in the model misses the card's VBE difference by about 1 mV at 85 C, which R2/R0 turns into about 5 mV of VREF.
      - Breaks model_agreement
-     - Not built yet. The model will take VBE of a Q1 and a Q2 unit against temperature from block simulations.
-     - Listed in signoff/pending
+     - The model bench simulates one Q1 and one Q2 unit at their own currents at seven temperatures and keeps VBE1 as VG0, VBE0 and eta and the VBE difference as nf VT ln 8 plus a quadratic departure, with the unit resistor, the PMOS output conductance and the amplifier's offset from their own block simulations (doc/notes/model.md). The amplifier's systematic offset, about 0.1 mV, was the largest term left out at first, at 1.7 mV of VREF.
+     - model_agreement, model_vref; tests/test_model.py
    * - D3
      - VREF moves only 1 to 3 mV over temperature, so a model frozen at 27 C passes the 3 mV agreement row.
      - Hides a dead temperature input
-     - Not built yet. A project row will hold the model's IBIAS within 0.5 % of the transistors', with a planted model fault that holds the temperature at 27 C.
-     - Listed in signoff/pending
+     - The project row model_ibias holds the model's IBIAS within 0.5 % of the transistors' over the same sweep. With the planted fault that holds the model at 27 C, a hand run at tt gave 1.08 % on IBIAS and still 0.59 mV on VREF.
+     - model_ibias and the fault model_temperature_stuck
    * - D4
      - A tap-ratio difference of 0.1 % between the va and vb dividers acts as an offset proportional to VBE, about 0.5 % of VREF and 15 ppm/C, and no simulated row sees a layout gradient.
      - Breaks vref_corners and drift on silicon
