@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import MeasureError, drift, line, loop, psrr, startup, supply
+from . import MeasureError, drift, line, loop, psrr, psrr_sweep, startup, supply, trim
 
 MEASUREMENTS = {
     "startup": startup,
@@ -13,6 +13,8 @@ MEASUREMENTS = {
     "line": line,
     "psrr": psrr,
     "supply": supply,
+    "trim": trim,
+    "psrr_sweep": psrr_sweep,
 }
 
 

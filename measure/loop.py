@@ -69,7 +69,7 @@ def read_tones(path):
     return tones
 
 
-def measure(folder):
+def tone_gains(folder):
     path = folder / "loop.dat"
     time, (v_xo, v_xi, i_probe, i_inject) = read_wrdata(path, 4)
     require_increasing(time, path)
@@ -92,6 +92,10 @@ def measure(folder):
     t = loop_gain(np.array(xo), np.array(xi), np.array(probe))
     if not np.isfinite(t).all():
         raise MeasureError("T is not finite at every tone")
+    return tones[:, 0], t
 
-    ugf, phase_ugf = unity_crossing(tones[:, 0], t)
+
+def measure(folder):
+    frequency, t = tone_gains(folder)
+    ugf, phase_ugf = unity_crossing(frequency, t)
     return {"pm_deg": 180 + phase_ugf, "ugf_khz": ugf / 1e3}

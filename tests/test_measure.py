@@ -554,6 +554,268 @@ def test_psrr_refuses(tmp_path, damage):
     assert_refused("psrr", tmp_path)
 
 
+# psrr sweep
+
+LOW_TONES = [(3e3, 1, 2), (10e3, 1, 2), (30e3, 2, 3)]
+HIGH_TONES = [(100e3, 4, 5), (300e3, 12, 10), (1e6, 40, 20)]
+SWEEP = {3e3: 54.9, 10e3: 45.7, 30e3: 36.4, 100e3: 28.7, 300e3: 27.0, 1e6: 28.6}
+
+
+def write_sweep_group(folder, group, tones, first, step, ratios_db, amplitude=0.01, swap=False):
+    # bursts laid out as in the testbench: half periods of settling, then the fitted periods
+    bursts, start = [], first
+    for frequency, settle, periods in tones:
+        window = start + settle / (2 * frequency)
+        end = window + periods / frequency
+        bursts.append((frequency, start, window, end))
+        start = end
+    time = np.arange(0, start + 1e-6, step)
+    vdd = np.full(len(time), 1.2)
+    vref = 0.6 + 20.0 * time
+    for frequency, begin, window, end in bursts:
+        inside = (time >= begin) & (time < end)
+        angle = 2 * np.pi * frequency * (time[inside] - begin)
+        vdd[inside] += amplitude * np.sin(angle)
+        vref[inside] += amplitude * 10 ** (-ratios_db[frequency] / 20) * np.sin(angle + 0.9)
+    if swap:
+        vdd, vref = vref, vdd
+    write_wrdata(folder / f"psrr_{group}.dat", time, vdd, vref)
+    (folder / f"psrr_{group}.tones").write_text("".join(
+        f"{frequency:g} {window:.6g} {periods}\n"
+        for (frequency, _, window, _), (_, _, periods) in zip(bursts, tones)))
+
+
+def write_sweep(folder, ratios_db=SWEEP, **options):
+    write_sweep_group(folder, "low", LOW_TONES, 100e-6, 0.5e-6, ratios_db, **options)
+    write_sweep_group(folder, "high", HIGH_TONES, 60e-6, 20e-9, ratios_db, **options)
+
+
+def test_psrr_sweep_known_ratios(tmp_path):
+    write_sweep(tmp_path)
+    result = figures("psrr_sweep", tmp_path)
+    names = ["psrr_3k_db", "psrr_10k_db", "psrr_30k_db", "psrr_100k_db", "psrr_300k_db", "psrr_1meg_db"]
+    assert set(result) == set(names) | {"worst_30k_db"}
+    for name, expected in zip(names, SWEEP.values()):
+        assert result[name] == pytest.approx(expected, abs=0.01), name
+    assert result["worst_30k_db"] == pytest.approx(36.4, abs=0.01)
+
+
+@pytest.mark.parametrize("low, high, worst", [(35.0, 50.0, 35.0), (50.0, 37.0, 37.0)])
+def test_psrr_sweep_worst_stays_in_the_band(tmp_path, low, high, worst):
+    # 100 kHz and above lie lower still and must not count
+    ratios = {**SWEEP, 3e3: low, 10e3: 45.0, 30e3: high, 100e3: 20.0}
+    write_sweep(tmp_path, ratios)
+    assert figures("psrr_sweep", tmp_path)["worst_30k_db"] == pytest.approx(worst, abs=0.01)
+
+
+def test_psrr_sweep_swapped_columns_read_negative(tmp_path):
+    write_sweep(tmp_path, dict.fromkeys(SWEEP, 20.0), amplitude=0.03, swap=True)
+    result = figures("psrr_sweep", tmp_path)
+    assert result["psrr_3k_db"] == pytest.approx(-20.0, abs=0.01)
+    assert result["psrr_1meg_db"] == pytest.approx(-20.0, abs=0.01)
+
+
+def test_psrr_sweep_divider_through_ngspice(tmp_path):
+    # the testbench itself, with sbgr replaced by a divider of known transfer
+    deck = (ROOT / "benches" / "psrr_sweep.sp").read_text()
+    deck = deck.replace(".include $ROOT/circuits/sbgr.spice\n", "")
+    deck = deck.replace(".include $ROOT/benches/fixture.inc", f".include {CASES / 'psrr_divider.inc'}")
+    (tmp_path / "psrr_sweep.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "psrr_sweep.sp"], cwd=tmp_path,
+                            capture_output=True, text=True, timeout=300)
+    assert result.returncode == 0, result.stdout + result.stderr
+
+    # element values of the divider
+    r_top, c_top, r_bottom = 99e3, 16e-12, 1e3
+    result = figures("psrr_sweep", tmp_path)
+    for frequency in SWEEP:
+        z_top = r_top / (1 + 2j * np.pi * frequency * r_top * c_top)
+        expected = 20 * np.log10(abs((z_top + r_bottom) / r_bottom))
+        name = f"psrr_{frequency / 1e6:g}meg_db" if frequency >= 1e6 else f"psrr_{frequency / 1e3:g}k_db"
+        assert result[name] == pytest.approx(expected, abs=0.02), name
+
+
+def psrr_sweep_missing_high(folder):
+    (folder / "psrr_high.dat").unlink()
+
+
+def psrr_sweep_missing_low_tones(folder):
+    (folder / "psrr_low.tones").unlink()
+
+
+def psrr_sweep_garbled_tones(folder):
+    (folder / "psrr_low.tones").write_text("3000 0.000266667\n10000 0.000983333 2\n")
+
+
+def psrr_sweep_part_period(folder):
+    text = (folder / "psrr_low.tones").read_text()
+    (folder / "psrr_low.tones").write_text(text.replace(" 3\n", " 2.5\n"))
+
+
+def psrr_sweep_one_period(folder):
+    text = (folder / "psrr_high.tones").read_text()
+    (folder / "psrr_high.tones").write_text(text.replace(" 5\n", " 1\n"))
+
+
+def psrr_sweep_window_outside(folder):
+    lines = (folder / "psrr_high.tones").read_text().splitlines()
+    lines[-1] = "1E+06 0.0003 20"
+    (folder / "psrr_high.tones").write_text("\n".join(lines) + "\n")
+
+
+def psrr_sweep_twice(folder):
+    lines = (folder / "psrr_high.tones").read_text().splitlines()
+    lines[0] = lines[0].replace("100000", "30000", 1)
+    (folder / "psrr_high.tones").write_text("\n".join(lines) + "\n")
+
+
+def psrr_sweep_no_tone(folder):
+    data = np.loadtxt(folder / "psrr_high.dat")
+    write_wrdata(folder / "psrr_high.dat", data[:, 0], np.full(len(data), 1.2), data[:, 3])
+
+
+def psrr_sweep_coarse(folder):
+    data = np.loadtxt(folder / "psrr_high.dat")[::40]
+    write_wrdata(folder / "psrr_high.dat", data[:, 0], data[:, 1], data[:, 3])
+
+
+def psrr_sweep_nothing_in_band(folder):
+    write_sweep_group(folder, "low", [(40e3, 2, 2)], 100e-6, 0.5e-6, {40e3: 40.0})
+
+
+def psrr_sweep_garbled_data(folder):
+    text = (folder / "psrr_low.dat").read_text()
+    (folder / "psrr_low.dat").write_text("time v(vdd) time v(vref)\n" + text)
+
+
+@pytest.mark.parametrize("damage", [
+    psrr_sweep_missing_high, psrr_sweep_missing_low_tones, psrr_sweep_garbled_tones,
+    psrr_sweep_part_period, psrr_sweep_one_period, psrr_sweep_window_outside, psrr_sweep_twice,
+    psrr_sweep_no_tone, psrr_sweep_coarse, psrr_sweep_nothing_in_band, psrr_sweep_garbled_data,
+])
+def test_psrr_sweep_refuses(tmp_path, damage):
+    write_sweep(tmp_path)
+    damage(tmp_path)
+    assert_refused("psrr_sweep", tmp_path)
+
+
+# trim
+
+CODES = np.arange(-8, 8)
+
+
+def write_trim(folder, vref, earlier=None, order=None):
+    earlier = vref if earlier is None else earlier
+    rows = [f"{code} {value:.6g} {before:.6g}" for code, value, before in zip(CODES, vref, earlier)]
+    if order is not None:
+        rows = [rows[k] for k in order]
+    (folder / "trim.dat").write_text("\n".join(rows) + "\n")
+
+
+def test_trim_ideal_steps(tmp_path):
+    write_trim(tmp_path, 0.6 * (125 + CODES) / 125)
+    result = figures("trim", tmp_path)
+    assert result["vref_code0_v"] == pytest.approx(0.6, abs=1e-9)
+    assert result["step_min_pct"] == pytest.approx(0.8, abs=1e-4)
+    assert result["step_max_pct"] == pytest.approx(0.8, abs=1e-4)
+    assert result["reach_low_pct"] == pytest.approx(-6.4, abs=1e-4)
+    assert result["reach_high_pct"] == pytest.approx(5.6, abs=1e-4)
+    assert result["error_max_pct"] == pytest.approx(0, abs=1e-4)
+    assert result["settling_uv"] == pytest.approx(0, abs=1e-3)
+
+
+@pytest.mark.parametrize("low, high, error", [(-1.2e-3, 0.6e-3, -0.2), (-0.6e-3, 1.2e-3, 0.2)])
+def test_trim_unequal_steps(tmp_path, low, high, error):
+    # code -7 moved down and code 6 moved up, so the smallest step is at one end and the largest at the other
+    vref = 0.6 + 4.8e-3 * CODES
+    vref[CODES == -7] += low
+    vref[CODES == 6] += high
+    write_trim(tmp_path, vref)
+    result = figures("trim", tmp_path)
+    assert result["step_min_pct"] == pytest.approx(0.6, abs=1e-4)
+    assert result["step_max_pct"] == pytest.approx(1.0, abs=1e-4)
+    assert result["error_max_pct"] == pytest.approx(error, abs=1e-4)
+
+
+def test_trim_rows_in_any_order(tmp_path):
+    vref = 0.6 + 4.8e-3 * CODES + 1e-4 * np.sin(CODES)
+    write_trim(tmp_path, vref)
+    plain = figures("trim", tmp_path)
+    write_trim(tmp_path, vref, order=np.random.default_rng(7).permutation(16))
+    assert figures("trim", tmp_path) == plain
+
+
+def test_trim_falling_transfer_reads_negative(tmp_path):
+    write_trim(tmp_path, 0.6 * (125 - CODES) / 125)
+    result = figures("trim", tmp_path)
+    assert result["step_min_pct"] == pytest.approx(-0.8, abs=1e-4)
+    assert result["step_max_pct"] == pytest.approx(-0.8, abs=1e-4)
+    assert result["reach_low_pct"] == pytest.approx(6.4, abs=1e-4)
+
+
+def test_trim_settling_takes_the_largest_change(tmp_path):
+    vref = 0.6 + 4.8e-3 * CODES
+    earlier = vref.copy()
+    earlier[3] += 30e-6
+    earlier[12] -= 50e-6
+    write_trim(tmp_path, vref, earlier)
+    assert figures("trim", tmp_path)["settling_uv"] == pytest.approx(50, abs=1)
+
+
+def trim_missing(folder):
+    (folder / "trim.dat").unlink()
+
+
+def trim_empty(folder):
+    (folder / "trim.dat").write_text("")
+
+
+def trim_garbled(folder):
+    (folder / "trim.dat").write_text((folder / "trim.dat").read_text().replace("0.6 ", "0.6v ", 1))
+
+
+def trim_two_columns(folder):
+    lines = (folder / "trim.dat").read_text().splitlines()
+    (folder / "trim.dat").write_text("\n".join(" ".join(line.split()[:2]) for line in lines) + "\n")
+
+
+def trim_fifteen_codes(folder):
+    lines = (folder / "trim.dat").read_text().splitlines()
+    (folder / "trim.dat").write_text("\n".join(lines[:-1]) + "\n")
+
+
+def trim_code_twice(folder):
+    lines = (folder / "trim.dat").read_text().splitlines()
+    lines[-1] = lines[-1].replace("7 ", "-8 ", 1)
+    (folder / "trim.dat").write_text("\n".join(lines) + "\n")
+
+
+def trim_pins_for_codes(folder):
+    vref = 0.6 + 4.8e-3 * CODES
+    (folder / "trim.dat").write_text("".join(f"{code + 8} {v:.6g} {v:.6g}\n" for code, v in zip(CODES, vref)))
+
+
+def trim_not_finite(folder):
+    lines = (folder / "trim.dat").read_text().splitlines()
+    lines[4] = "-4 nan 0.58"
+    (folder / "trim.dat").write_text("\n".join(lines) + "\n")
+
+
+def trim_zero_at_code0(folder):
+    vref = 4.8e-3 * CODES
+    write_trim(folder, vref)
+
+
+@pytest.mark.parametrize("damage", [
+    trim_missing, trim_empty, trim_garbled, trim_two_columns, trim_fifteen_codes, trim_code_twice,
+    trim_pins_for_codes, trim_not_finite, trim_zero_at_code0,
+])
+def test_trim_refuses(tmp_path, damage):
+    write_trim(tmp_path, 0.6 * (125 + CODES) / 125)
+    damage(tmp_path)
+    assert_refused("trim", tmp_path)
+
+
 # supply
 
 def write_supply(folder, time, current, start, end):
