@@ -1,0 +1,100 @@
+# sbgr: 0.60 V sub-bandgap reference with 1 uA bias output
+
+## Description
+
+sbgr is a voltage reference of 0.600 V with a 1.0 uA bias-current output, built on IHP SG13G2 for the ADC and analog front end of a wearable ECG and PPG chip. It runs from the 1.2 V core rail (1.08 to 1.32 V) over -40 to 85 C and draws about 6 uA.
+
+VREF lies below the silicon bandgap because the core divides currents rather than adding voltages. Two matched PMOS sources feed node va, which carries 16 diode-connected npn13G2 units and a resistor divider R1, and node vb, which carries R0 in series with 128 units and an equal divider. The amplifier holds the divider taps equal, so each branch carries
+
+    I = VBE1/R1 + dVBE/R0
+
+with dVBE the difference of the two units' VBE at an area ratio of 8. A third source copies I into R2, so VREF = (R2/R1) (VBE1 + (R1/R0) dVBE), and a fourth copies it to the ibias pin. Every resistor is built from one rppd unit, so the ratios are unit counts (R1 218, R0 25 and R2 125 units) and the sheet resistance cancels in VREF. IBIAS follows the unit's temperature coefficient and falls by about 150 ppm/C.
+
+```
+ vdd ──┬───────────────┬────────┬────────┬────────┬──────────────┐
+   sbgr_amp           MP1      MP2      MP3      MP4         sbgr_start
+   folded PMOS pair,   │  gate ─┴────────┴────────┘              │ senses vref,
+   PMOS output ────────┘   │va     │vb       │vref    └─► ibias   │ pulls gate low,
+      ▲      ▲          Q1 x16  R0+Q2 x128   R2 ─ s3..s0          │ holds the amplifier
+      │ta    │tb         R1a/b    R1a/b       │                   │ until released
+      └──────┴────────── divider taps        sbgr_out: trim switches from t3..t0
+```
+
+| block | contents |
+|---|---|
+| sbgr_core | MP1 to MP4 with dummies, Q1 (16 units) and Q2 (128 units), R0, both dividers, R2 with its four trim segments; drawn and extracted |
+| sbgr_amp | PMOS input pair folded into NMOS sinks with a PMOS mirror load, PMOS common-source output, Miller capacitor with a nulling resistor, bias from the core's gate node |
+| sbgr_start | stacked-NMOS inverter sensing vref, current-limited injector on the gate node, hold of the amplifier's first stage until release |
+| sbgr_out | thick-oxide switches across the R2 segments of 8, 4, 2 and 1 units, and their drivers |
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| vdd, vss | supply | 1.08 to 1.32 V |
+| en | in | high runs the reference, low holds every branch off |
+| t3..t0 | in | trim code c + 8 in offset binary, so 1000 is code 0 |
+| vref | out | 0.600 V at code 0, unbuffered, about 600 kOhm |
+| ibias | out | 1.0 uA sourced into the next stage's NMOS mirror |
+
+## Operating conditions
+
+| condition | least | greatest | unit |
+|---|---|---|---|
+| supply vdd | 1.08 | 1.32 | V |
+| temperature | -40 | 85 | C |
+| load on vref | | 2 pF and one MOS gate | |
+| load on ibias | NMOS diode of the next stage's mirror | | |
+| supply ramp | 10 us from 0 V | | |
+
+VREF must be buffered before any resistive load. The ADC must not use VREF before the start-up time has passed, because VREF overshoots towards the supply while the loop starts.
+
+## Real-number model
+
+model/sbgr_model.sv is a real-number model of sbgr for the chip's simulations in Icarus Verilog 13 (`iverilog -g2012`). It evaluates the core's equations at the temperature and supply on its real inputs and gives VREF and IBIAS as reals. Both stay at zero while en is low or vdd is below vdd_on, and take their value t_start after both have become good. The trim code scales VREF by (125 + c)/125 and leaves IBIAS as it is, as in the circuit, where the trim switches sit in R2 only.
+
+| port | type | unit | function |
+|---|---|---|---|
+| vdd | input real | V | supply |
+| temp_c | input real | C | junction temperature |
+| en | input logic | | enable, as the pin |
+| t3, t2, t1, t0 | input logic | | trim pins, offset binary; an unknown pin gives zero outputs |
+| vref | output real | V | reference voltage |
+| ibias | output real | A | bias current |
+
+The model reads its 25 parameters from a text file of name and value pairs, named by the plusarg `+sbgr_params=FILE`, and stops with a fatal error on a missing, unknown or unreadable entry. The model testbench of the sign-off writes one such file at each corner (params.txt in its run folder), and a chip simulation should use the file of its own corner. The equations and the block simulation behind each parameter are described in doc/notes/model.md.
+
+| parameter | unit | meaning |
+|---|---|---|
+| t_ref | K | reference temperature of the fits, 300.15 K |
+| vg0, vbe0, eta | V, V, - | VBE of a Q1 unit at its own current, VG0 - (VG0 - VBE0) T/T0 - eta VT ln(T/T0) |
+| nf, area_ratio, dvbe_1, dvbe_2 | -, -, V/K, V/K² | VBE difference, nf VT ln(area_ratio) plus a quadratic departure |
+| r_unit, r_tc1, r_tc2 | Ohm, 1/K, 1/K² | one rppd unit and its temperature coefficients |
+| n_r1, n_r0, n_r2 | units | R1, R0 and R2 at code 0, from the extracted core's resistor network |
+| tap | - | divider tap as a share of va |
+| offset, offset_tc | V, V/K | amplifier input offset at its operating point |
+| lambda_0, lambda_1 | 1/V, 1/V/K | drain-voltage coefficient of the core's PMOS sources |
+| v_bias_pin, v_bias_pin_tc | V, V/K | ibias pin voltage under the next stage's NMOS diode |
+| vdd_ref, line | V, V/V | supply of the temperature sweep and the line sensitivity around it |
+| vdd_on, t_start | V, us | supply above which the reference runs, and the start-up delay |
+
+## Trim register
+
+sbgr_trim (rtl/sbgr_trim.sv) holds the trim code and drives t3..t0. While load is high, the rising edge of clk loads trim_in, a two's complement code from -8 to +7. rst_n low clears the code to 0 (pins 1000) without a clock edge. One register drives all four pins, so they change together on one edge and VREF never passes through an intermediate code.
+
+| port | direction | function |
+|---|---|---|
+| clk | in | load clock, up to 50 MHz |
+| rst_n | in | asynchronous reset to code 0, active low |
+| load | in | high loads trim_in on the next rising edge of clk |
+| trim_in[3:0] | in | trim code, two's complement |
+| t3..t0 | out | code + 8 in offset binary, to the pins of sbgr |
+
+The register is synthesised and routed by the OpenROAD flow of the PDK's standard cells (flow/), with a 20 ns clock and the input and output delays below, on a 60 by 60 um die. The flow's timing is judged at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries with a 5 % derate.
+
+| constraint | value |
+|---|---|
+| clock period | 20 ns |
+| input delay of rst_n, load, trim_in | 0.5 to 8.0 ns after clk |
+| output delay of t3..t0 | 0 to 4.0 ns, 10 fF load |
+| clock uncertainty | 0.2 ns setup, 0.05 ns hold |
