@@ -3,7 +3,7 @@ CORE_CONFIG := signoff/sbgr_core.toml
 PYTHON := python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all build layout layout-png op test deps signoff crossings mismatch-groups clean
+.PHONY: all build layout layout-png op test deps signoff datasheet crossings mismatch-groups clean
 
 all: build layout
 
@@ -24,6 +24,7 @@ op: build layout
 deps:
 	$(PYTHON) -m pytest --version >/dev/null 2>&1 || $(PYTHON) -m pip install -q pytest
 	$(PYTHON) -c 'import klayout.db' 2>/dev/null || $(PYTHON) -m pip install -q klayout
+	$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install -q matplotlib
 
 test: build deps
 	$(PYTHON) -m pytest -q tests
@@ -31,6 +32,12 @@ test: build deps
 signoff: build layout
 	signoff run $(SIGNOFF_CONFIG)
 	signoff run $(CORE_CONFIG)
+
+# the datasheet plots from the last signoff run; RUN names another run's folder, and
+# DATASHEET_OPTIONS=--without-model draws the others while the model testbench is missing
+RUN ?= build/signoff/sbgr
+datasheet: deps
+	$(PYTHON) doc/datasheet.py $(RUN) $(DATASHEET_OPTIONS)
 
 # corner crossings on the short testbenches, outside CI, written to doc/crossings.md
 crossings: build layout

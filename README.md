@@ -68,7 +68,7 @@ The real-number model and the trim register with its flow are not built yet. sig
 
 ## Use
 
-The project needs ngspice 45, the IHP SG13G2 PDK under `$PDK_ROOT` (default /opt/pdk), KLayout with its Python module (`$PYTHON_EXE`, default /opt/eda/bin/python3), Magic and Netgen for the extraction, python3 with numpy, and the sign-off command `signoff`, which is installed on the design machines and is not part of this repository. Only a last line of `SIGNOFF PASS` from `signoff run` means signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list.
+The project needs ngspice 45, the IHP SG13G2 PDK under `$PDK_ROOT` (default /opt/pdk), KLayout with its Python module (`$PYTHON_EXE`, default /opt/eda/bin/python3), Magic and Netgen for the extraction, python3 with numpy (and matplotlib for the datasheet plots), and the sign-off command `signoff`, which is installed on the design machines and is not part of this repository. Only a last line of `SIGNOFF PASS` from `signoff run` means signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 The main job draws the core and runs the operating-point testbench at tt with the core extracted, and prints VREF, IBIAS and the supply current:
 
@@ -78,7 +78,7 @@ The tests (the measurement code and the netlist checks) run with:
 
     make test
 
-`make signoff` runs both sign-off configurations, as CI does in `.ci/run`. `make layout` writes build/layout/sbgr_core.gds, `make layout-png` the plot above, `make crossings` the corner crossings (about 50 minutes on 7 cores), and `make mismatch-groups` the mismatch decomposition.
+`make signoff` runs both sign-off configurations, as CI does in `.ci/run`. `make datasheet` then draws the datasheet plots into doc/plots/ from the run in build/signoff/sbgr (`RUN=folder` names another), with doc/plots/figures.md naming the run and giving the key numbers of every curve. It fails while the run holds no model testbench, unless `DATASHEET_OPTIONS=--without-model` is given. `make layout` writes build/layout/sbgr_core.gds, `make layout-png` the plot above, `make crossings` the corner crossings (about 50 minutes on 7 cores), and `make mismatch-groups` the mismatch decomposition.
 
 ## Layout of the repository
 
@@ -90,4 +90,4 @@ The tests (the measurement code and the netlist checks) run with:
 | measure/ | the Python code that turns testbench data into figures |
 | signoff/ | the two sign-off configurations, the locked limits and the pending list |
 | tests/ | tests of the measurement code, the rule script and the netlists, the test cases and the planted faults |
-| doc/ | the design review table, design notes, the corner crossings and the layout plot |
+| doc/ | the design review table, design notes, the corner crossings, the layout plot, and the datasheet plots with their generator |
