@@ -3,7 +3,7 @@ CORE_CONFIG := signoff/sbgr_core.toml
 PYTHON := python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all build layout layout-png op logic test deps signoff flow crossings mismatch-groups clean
+.PHONY: all build layout layout-png op logic test deps signoff flow datasheet crossings mismatch-groups clean
 
 all: build layout
 
@@ -29,6 +29,7 @@ logic:
 deps:
 	$(PYTHON) -m pytest --version >/dev/null 2>&1 || $(PYTHON) -m pip install -q pytest
 	$(PYTHON) -c 'import klayout.db' 2>/dev/null || $(PYTHON) -m pip install -q klayout
+	$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install -q matplotlib
 
 test: build deps
 	$(PYTHON) -m pytest -q tests
@@ -40,6 +41,12 @@ signoff: build layout
 # the trim register through the OpenROAD flow, timed at the slow and fast corners
 flow:
 	bash flow/run.sh build/flow
+
+# the datasheet plots from the last signoff run; RUN names another run's folder, and
+# DATASHEET_OPTIONS=--without-model draws the others while the model testbench is missing
+RUN ?= build/signoff/sbgr
+datasheet: deps
+	$(PYTHON) doc/datasheet.py $(RUN) $(DATASHEET_OPTIONS)
 
 # corner crossings on the short testbenches, outside CI, written to doc/crossings.md
 crossings: build layout
