@@ -49,6 +49,52 @@ with dVBE the difference of the two units' VBE at an area ratio of 8. A third so
 
 VREF must be buffered before any resistive load. The ADC must not use VREF before the start-up time has passed, because VREF overshoots towards the supply while the loop starts.
 
+## Electrical characteristics
+
+Every figure comes from the run of `signoff run signoff/sbgr.toml --release` on commit RUNCOMMIT (RUNDATE), in which sbgr_core was drawn and extracted (capacitance only) and sbgr_amp, sbgr_start and sbgr_out were simulated as schematics. signoff labels these rows "on the schematic" because three of the four blocks have no layout. Least and greatest are taken over the corners tt (1.2 V, 27 C), slow_cold (ss, wcs, 1.08 V, -40 C) and fast_hot (ff, bcs, 1.32 V, 85 C) and over the temperatures or codes each row names. Typical is the tt figure. Rows marked model come from the real-number model in the same run.
+
+| parameter | condition | least | typical | greatest | unit | limit |
+|---|---|---|---|---|---|---|
+CHARTABLE
+
+## Typical curves
+
+The plots are drawn by `make datasheet` (doc/datasheet.py) from the same run. doc/plots/figures.md lists the run folder and the key numbers of every curve.
+
+![VREF against temperature](plots/vref_temperature.png)
+![VREF against temperature over mismatch](plots/vref_temperature_mismatch.png)
+![IBIAS against temperature](plots/ibias_temperature.png)
+![VREF against supply](plots/vref_supply.png)
+![start-up](plots/startup.png)
+![supply rejection](plots/psrr_frequency.png)
+![loop gain](plots/loop_gain.png)
+![trim transfer](plots/trim.png)
+![model against transistors](plots/model.png)
+
+## Trim
+
+R2 is 125 units at code 0, with 117 fixed from vref to s3 and segments of 8, 4, 2 and 1 units through s2, s1 and s0 to vss. A segment is shorted by a thick-oxide NMOS switch when its pin is 0, so VREF = VREF0 (125 + c)/125, which is 0.8 % a code from -6.4 % to +5.6 %. The closed switches add at most 214 Ohm (pins 0000, ss, 85 C, 1.08 V) to the 594 kOhm of R2. Pins 1000 give code 0 and the pins must be driven from the same supply as vdd. Because IBIAS is taken from MP4 and not from R2, the trim code does not move it.
+
+| pins t3..t0 | code c | VREF / VREF0 |
+|---|---|---|
+| 0000 | -8 | 0.936 |
+| 0111 | -1 | 0.992 |
+| 1000 | 0 | 1 |
+| 1001 | +1 | 1.008 |
+| 1111 | +7 | 1.056 |
+
+## Start-up and power-down
+
+With en high, the reference starts from a supply ramp. The starter senses vref, sinks a few uA from the gate node of the PMOS sources until vref passes its release threshold, and holds the amplifier's first stage off until then, so the loop starts from a defined state. After release it draws its load current only. Raising en on a settled supply starts the reference in the same way. With en low every branch is off. The starter's release threshold was checked at the corner crossings of process, supply and temperature outside the sign-off (doc/crossings.md). It leaves its window at sf, -40 C, 1.32 V (0.554 V) and at fs, 85 C, 1.08 V (0.354 V), where the whole reference still starts.
+
+During start-up VREF overshoots towards the supply, up to 1.2 V at fast_hot, before it settles (plots/startup.png). A consumer must wait for the start-up time before it uses VREF.
+
+## Drawn core
+
+![sbgr_core](sbgr_core_layout.png)
+
+sbgr_core is drawn by layout/sbgr_core.py with the PDK's PCells and measures 146.9 by 320.8 um. The 12 by 12 npn13G2 array holds Q1's 16 units in common centroid among Q2's 128 with a ring of dummies. MP1 to MP4 sit in one row in two halves each with end dummies, and the rppd units form one array with the four half-dividers on one centroid. signoff/sbgr_core.toml checks the drawn core with the PDK's DRC and LVS, extracts it and simulates VREF with it at every corner. In the same release run it gave CORERESULT.
+
 ## Real-number model
 
 model/sbgr_model.sv is a real-number model of sbgr for the chip's simulations in Icarus Verilog 13 (`iverilog -g2012`). It evaluates the core's equations at the temperature and supply on its real inputs and gives VREF and IBIAS as reals. Both stay at zero while en is low or vdd is below vdd_on, and take their value t_start after both have become good. The trim code scales VREF by (125 + c)/125 and leaves IBIAS as it is, as in the circuit, where the trim switches sit in R2 only.
@@ -98,3 +144,21 @@ The register is synthesised and routed by the OpenROAD flow of the PDK's standar
 | input delay of rst_n, load, trim_in | 0.5 to 8.0 ns after clk |
 | output delay of t3..t0 | 0 to 4.0 ns, 10 fF load |
 | clock uncertainty | 0.2 ns setup, 0.05 ns hold |
+
+In the release run the routed register had a worst slack of FLOWSLOW ns at the slow corner and FLOWFAST ns at the fast corner, both from hold, and FLOWVIOL routing, antenna and DRC violations. The density and fill rules of the flow's KLayout deck are left out of that count, because the block carries no fill of its own and they are judged on the chip after its fill. The flow's own LVS was not run.
+
+### Verification
+
+The self-checking testbench benches/logic/sbgr_trim_tb.sv runs the register with the real-number model at 1.2 V and 27 C and a 50 MHz clock, on the hand-written parameter set described in tests/cases/README.md. It makes 102 checks and counts the failures:
+
+| check | pass condition |
+|---|---|
+| power-on reset | pins 1000, VREF zero until the start-up delay and then within 1 uV of the model's code-0 value |
+| every code, loaded in a fixed unsorted order | pins at code + 8, VREF within 1 uV of VREF0 (125 + c) / 125, and the moving pins change once, on the loading edge |
+| monotonic | VREF rises from every code to the next |
+| hold | with load low, a new trim_in moves neither the pins nor VREF |
+| en | VREF and IBIAS are zero at once after en falls, VREF stays zero until the start-up delay after en rises, and then returns to the held code's value |
+| reset in mid-run | pins 1000 and VREF0 1 ns after rst_n falls between clock edges, and code 0 held while rst_n is low with load high |
+| edges | the pins, and VREF while codes are loaded, never change away from a rising clk or falling rst_n edge |
+
+The reset test benches/logic/sbgr_trim_reset_tb.sv holds clk, load and trim_in at x, pulses rst_n low and counts the outputs left x or z. `make logic` compiles and runs both with Icarus Verilog in build/logic, and prints `failures` and `unknowns`. signoff runs the same script as the bench logic for the rows logic_bench and logic_reset. The script stops with an error and prints no figure when a testbench fails to compile, stops on a fatal error, does not reach its end, or reports another number of checks than the script expects.
