@@ -1,5 +1,4 @@
 import math
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -225,10 +224,6 @@ def run_model(folder, params, points):
                           cwd=folder, capture_output=True, text=True)
 
 
-needs_icarus = pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog is not installed")
-
-
-@needs_icarus
 def test_model_follows_its_equations(tmp_path):
     points = [(-40, 1.2, 0), (27, 1.2, 0), (85, 1.2, 0), (27, 1.32, 0), (27, 1.2, -8), (27, 1.2, 7)]
     result = run_model(tmp_path, PARAMS, points)
@@ -247,7 +242,6 @@ def test_model_follows_its_equations(tmp_path):
     assert plain[0, 3] - rows[1, 3] == pytest.approx(1e-4 / 0.5 * (125 / 25 + 125 / 218), rel=0.05)
 
 
-@needs_icarus
 def test_model_waits_for_its_start_up(tmp_path):
     bench = tmp_path / "start.sv"
     bench.write_text("""`timescale 1ns / 1ps
@@ -277,7 +271,6 @@ endmodule
     assert float(values["low"]) == 0.0
 
 
-@needs_icarus
 @pytest.mark.parametrize("edit", ["drop", "garble", "unknown"])
 def test_model_refuses_a_bad_parameter_file(tmp_path, edit):
     params = dict(PARAMS)
