@@ -2,7 +2,7 @@ import numpy as np
 
 from . import MeasureError
 from .psrr import rejection_db
-from .wrdata import parse, read_wrdata, require_increasing
+from .wrdata import read_rows, read_wrdata, require_increasing
 
 # one transient a group, each with the time step its tones need
 GROUPS = ("low", "high")
@@ -10,19 +10,11 @@ BAND = 30e3
 
 
 def read_tones(path):
-    rows = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        where = f"{path.name} line {number}"
-        fields = line.split()
-        if len(fields) != 3:
-            raise MeasureError(f"{where}: expected frequency, window start, periods")
-        frequency, start, periods = (parse(field, where) for field in fields)
+    rows = read_rows(path, 3, "frequency, window start, periods")
+    for number, (frequency, start, periods) in enumerate(rows, 1):
         if frequency <= 0 or periods != round(periods):
-            raise MeasureError(f"{where}: the frequency must be positive and the periods whole")
-        rows.append((frequency, start, periods))
-    if not rows:
-        raise MeasureError(f"{path.name}: no tones")
-    return rows
+            raise MeasureError(f"{path.name} line {number}: the frequency must be positive and the periods whole")
+    return [tuple(row) for row in rows]
 
 
 def rejections(folder):

@@ -1,24 +1,14 @@
 import numpy as np
 
 from . import MeasureError
-from .wrdata import parse
+from .wrdata import read_rows
 
 CODES = np.arange(-8, 8)
 UNITS = 125
 
 
 def read_codes(path):
-    rows = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        where = f"{path.name} line {number}"
-        fields = line.split()
-        if len(fields) != 3:
-            raise MeasureError(f"{where}: expected code, VREF at the end, VREF 10 us earlier")
-        rows.append([parse(field, where) for field in fields])
-    if not rows:
-        raise MeasureError(f"{path.name}: no data")
-
-    table = np.array(rows)
+    table = np.array(read_rows(path, 3, "code, VREF at the end, VREF 10 us earlier"))
     codes = table[:, 0]
     if sorted(codes) != list(CODES):
         raise MeasureError(f"{path.name}: the codes are not -8 to 7, each once")

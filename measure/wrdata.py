@@ -43,6 +43,20 @@ def read_wrdata(path, vectors, complex_values=False):
     return scale, values
 
 
+def read_rows(path, columns, meaning):
+    """Rows of a plain table the testbench wrote, every row with its columns as numbers."""
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        where = f"{path.name} line {number}"
+        fields = line.split()
+        if len(fields) != columns:
+            raise MeasureError(f"{where}: expected {meaning}")
+        rows.append([parse(field, where) for field in fields])
+    if not rows:
+        raise MeasureError(f"{path.name}: no data")
+    return rows
+
+
 def read_numbers(path, count):
     tokens = path.read_text().split()
     if len(tokens) != count:
