@@ -169,12 +169,13 @@ def sweep_deck(header, netlist):
 
 
 def line_deck(header, netlist, temp, code_runs):
-    body = [fixture(header, netlist), ".control", "set num_threads=1", f"option temp = {temp}"]
+    # reset takes the temperature back to the header's, so it is set again after each
+    body = [fixture(header, netlist), ".control", "set num_threads=1"]
     for level in LINE_VDD:
-        body += [f"alterparam level = {level}", "reset"] + settle("line", level)
-    body += [f"alterparam level = {SWEEP_VDD}", "option temp = 27"]
+        body += [f"alterparam level = {level}", "reset", f"option temp = {temp}"] + settle("line", level)
+    body += [f"alterparam level = {SWEEP_VDD}"]
     for code in code_runs:
-        body += [f"alterparam code = {code + 8}", "reset"] + settle("trim", code)
+        body += [f"alterparam code = {code + 8}", "reset", "option temp = 27"] + settle("trim", code)
     body += [".endc"]
     return deck("sbgr over supply and code", header, netlist, "\n".join(body))
 

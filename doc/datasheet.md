@@ -51,11 +51,34 @@ VREF must be buffered before any resistive load. The ADC must not use VREF befor
 
 ## Electrical characteristics
 
-Every figure comes from the run of `signoff run signoff/sbgr.toml --release` on commit RUNCOMMIT (RUNDATE), in which sbgr_core was drawn and extracted (capacitance only) and sbgr_amp, sbgr_start and sbgr_out were simulated as schematics. signoff labels these rows "on the schematic" because three of the four blocks have no layout. Least and greatest are taken over the corners tt (1.2 V, 27 C), slow_cold (ss, wcs, 1.08 V, -40 C) and fast_hot (ff, bcs, 1.32 V, 85 C) and over the temperatures or codes each row names. Typical is the tt figure. Rows marked model come from the real-number model in the same run.
+Every figure comes from the run of `signoff run signoff/sbgr.toml --release` on commit 914429d, on a clean clone, in which sbgr_core was drawn and extracted (capacitance only) and sbgr_amp, sbgr_start and sbgr_out were simulated as schematics. signoff labels these rows "on the schematic" because three of the four blocks have no layout. Least and greatest are taken over the corners tt (1.2 V, 27 C), slow_cold (ss, wcs, 1.08 V, -40 C) and fast_hot (ff, bcs, 1.32 V, 85 C) and over the temperatures or codes each row names. Typical is the tt figure. In the last column, transistors means the whole circuit with the core extracted, and model means the real-number model with parameters from block simulations in the same run. The run ended SIGNOFF PASS.
 
-| parameter | condition | least | typical | greatest | unit | limit |
-|---|---|---|---|---|---|---|
-CHARTABLE
+| parameter | condition | least | typical | greatest | unit | limit | from |
+|---|---|---|---|---|---|---|---|
+| VREF | code 0, each corner at its own supply and temperature | 0.5992 | 0.6017 | 0.6040 | V | 0.582 to 0.618; 0.594 to 0.606 at tt | transistors |
+| IBIAS | into the NMOS diode load, 1.2 V, -40 to 85 C | 0.932 | 1.028 | 1.146 | uA | 0.95 to 1.05 at tt, 27 C | transistors |
+| supply current | 1.2 V, 27 C, bias output loaded | | 6.03 | | uA | at most 12 | transistors |
+| supply current, en low | 85 C | 0.0021 | 0.0043 | 0.0106 | uA | at most 0.05 | transistors |
+| VREF spread, sigma/mean | 30 mismatch samples, tt | | 1.26 | | % | at most 2 | transistors |
+| VREF drift, box method | -40 to 85 C, 1.2 V | 6.8 | 6.8 | 23.6 | ppm/C | at most 75 | transistors |
+| VREF drift over mismatch | 30 samples, tt | 3.7 | | 77.8 | ppm/C | at most 100 (stretch) | transistors |
+| IBIAS drift, box method | -40 to 85 C, 1.2 V | 130 | 147 | 156 | ppm/C | at most 300 (stretch) | transistors |
+| line regulation | 1.08 to 1.32 V, at -40 and 85 C | 0.36 | 0.42 to 0.58 | 0.70 | mV | at most 2 | transistors |
+| supply rejection | 10 kHz | 44.0 | 45.7 | 45.7 | dB | at least 34 | transistors |
+| supply rejection | 3, 10 and 30 kHz, worst | | 36.4 | | dB | at least 34 | transistors |
+| supply rejection | 100 kHz, 300 kHz, 1 MHz | | 28.7, 27.0, 28.6 | | dB | | transistors |
+| loop phase margin | | 63.6 | 70.4 | 83.9 | deg | at least 55 | transistors |
+| loop unity-gain frequency | | 69.6 | 79.3 | 112.5 | kHz | | transistors |
+| start-up time | 10 us ramp, from vdd at 1.08 V to VREF within 1 %, at -40 and 85 C | 7.4 | 9.1 to 19.7 | 22.1 | us | at most 50 | transistors |
+| VREF peak during start-up | 10 us ramp, at -40 and 85 C | 1.01 | 1.11 to 1.15 | 1.21 | V | | transistors |
+| start time from en | settled supply, codes -8 and +7, at -40 and 85 C | 8.6 | 10.2 to 21.6 | 24.8 | us | at most 50 | transistors |
+| starter release | vref rising, at -40 and 85 C, 1.08 and 1.32 V | 0.384 | 0.391 to 0.516 | 0.530 | V | 0.37 to 0.545 | transistors |
+| trim step | adjacent codes, tt | 0.787 | | 0.802 | % of VREF0 | 0.7 to 0.9 | transistors |
+| trim reach | codes -8 and +7, tt | -6.34 | | +5.53 | % of VREF0 | | transistors |
+| closed trim switches | pins 0000, at -40 and 85 C, 1.08 and 1.32 V | 62 | 72 to 173 | 214 | Ohm | at most 300 | transistors |
+| model VREF | code 0, 1.2 V, 27 C | | 0.6017 | | V | 0.594 to 0.606 at tt | model |
+| model VREF against transistors | largest difference, -40 to 85 C, 1.2 V, code 0 | 0.15 | 0.22 | 0.46 | mV | at most 3 | model and transistors |
+| model IBIAS against transistors | largest difference, -40 to 85 C, 1.2 V | 0.022 | 0.025 | 0.033 | % | at most 0.5 | model and transistors |
 
 ## Typical curves
 
@@ -93,7 +116,7 @@ During start-up VREF overshoots towards the supply, up to 1.2 V at fast_hot, bef
 
 ![sbgr_core](sbgr_core_layout.png)
 
-sbgr_core is drawn by layout/sbgr_core.py with the PDK's PCells and measures 146.9 by 320.8 um. The 12 by 12 npn13G2 array holds Q1's 16 units in common centroid among Q2's 128 with a ring of dummies. MP1 to MP4 sit in one row in two halves each with end dummies, and the rppd units form one array with the four half-dividers on one centroid. signoff/sbgr_core.toml checks the drawn core with the PDK's DRC and LVS, extracts it and simulates VREF with it at every corner. In the same release run it gave CORERESULT.
+sbgr_core is drawn by layout/sbgr_core.py with the PDK's PCells and measures 146.9 by 320.8 um. The 12 by 12 npn13G2 array holds Q1's 16 units in common centroid among Q2's 128 with a ring of dummies. MP1 to MP4 sit in one row in two halves each with end dummies, and the rppd units form one array with the four half-dividers on one centroid. signoff/sbgr_core.toml checks the drawn core with the PDK's DRC and LVS, extracts it and simulates VREF with it at every corner. Its own run with `--release` on the same commit ended SIGNOFF PASS: no DRC error in the PDK's KLayout deck, an LVS match, VREF at code 0 of 0.5992 to 0.6040 V with the core extracted (limit 0.582 to 0.618 V), a worst LU.b distance of 3.45 um (limit 20 um) and no wide-metal spacing violation by the project's own measurement, and centroid offsets of at most 0.019 um (limit 0.1 um).
 
 ## Real-number model
 
@@ -145,7 +168,7 @@ The register is synthesised and routed by the OpenROAD flow of the PDK's standar
 | output delay of t3..t0 | 0 to 4.0 ns, 10 fF load |
 | clock uncertainty | 0.2 ns setup, 0.05 ns hold |
 
-In the release run the routed register had a worst slack of FLOWSLOW ns at the slow corner and FLOWFAST ns at the fast corner, both from hold, and FLOWVIOL routing, antenna and DRC violations. The density and fill rules of the flow's KLayout deck are left out of that count, because the block carries no fill of its own and they are judged on the chip after its fill. The flow's own LVS was not run.
+In the release run the routed register had a worst slack of 0.425 ns at the slow corner and 0.148 ns at the fast corner, both from hold (setup slack 11.4 and 11.6 ns), and no routing, antenna and DRC violations. The density and fill rules of the flow's KLayout deck are left out of that count, because the block carries no fill of its own and they are judged on the chip after its fill. The flow's own LVS was not run.
 
 ### Verification
 

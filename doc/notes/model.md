@@ -37,3 +37,5 @@ Without the offset term, the model at tt read 0.72 mV high at -40 C and 1.72 mV 
 ## Trap
 
 ngspice's echo of a vector prints six significant digits whatever numdgt says, which is 1 uV at 0.6 V and 20 ppm of the bipolar current in the iteration above. The block simulations print their values with `print` under `set numdgt=10` instead.
+
+ngspice's `reset` takes the temperature back to the deck's `.temp`, which is the corner's. The model testbench's runs at codes -8 and +7 followed `alterparam` and `reset`, so at slow_cold and fast_hot they ran at the corner's temperature rather than 27 C, and the printed trim_error_mv compared the model at 27 C with the transistors at -40 or 85 C (1.77 mV at slow_cold in the release run of commit 914429d). The temperature is now set again after every reset, and the same check at slow_cold gives 0.41 mV. No row reads that figure, and the line runs were at the corner's temperature by design, so no row changed.
