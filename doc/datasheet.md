@@ -96,7 +96,7 @@ The plots are drawn by `make datasheet` (doc/datasheet.py) from the same run. do
 
 ## Trim
 
-R2 is 125 units at code 0, with 117 fixed from vref to s3 and segments of 8, 4, 2 and 1 units through s2, s1 and s0 to vss. A segment is shorted by a thick-oxide NMOS switch when its pin is 0, so VREF = VREF0 (125 + c)/125, which is 0.8 % a code from -6.4 % to +5.6 %. The closed switches add at most 214 Ohm (pins 0000, ss, 85 C, 1.08 V) to the 594 kOhm of R2. Pins 1000 give code 0 and the pins must be driven from the same supply as vdd. Because IBIAS is taken from MP4 and not from R2, the trim code does not move it.
+R2 is 125 units at code 0, with 117 fixed from vref to s3 and segments of 8, 4, 2 and 1 units through s2, s1 and s0 to vss. A segment is shorted by a thick-oxide NMOS switch when its pin is 0, so VREF = VREF0 (125 + c)/125, which is 0.8 % a code from -6.4 % to +5.6 %. The closed switches add at most 214 Ohm (pins 0000, ss, 85 C, 1.08 V) to the roughly 590 kOhm of R2. Pins 1000 give code 0 and the pins must be driven from the same supply as vdd. Because IBIAS is taken from MP4 and not from R2, the trim code does not move it.
 
 | pins t3..t0 | code c | VREF / VREF0 |
 |---|---|---|
