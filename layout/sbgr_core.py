@@ -1,7 +1,10 @@
 import argparse
+import atexit
 import math
 import os
+import shutil
 import sys
+import tempfile
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -12,6 +15,11 @@ KP = os.environ.get("PDK_ROOT", "/opt/pdk") + "/ihp-sg13g2/libs.tech/klayout/pyt
 sys.path[:0] = [KP, KP + "/pycell4klayout-api/source/python"]
 import klayout.db as db
 sys.modules["pya"] = db
+
+# The PDK's PCell library writes its preprocessed modules under fixed names in the
+# temp folder and deletes them, so two drawings at once race. Each run takes its own.
+tempfile.tempdir = tempfile.mkdtemp(prefix="sbgr_core_")
+atexit.register(shutil.rmtree, tempfile.tempdir, True)
 import sg13g2_pycell_lib  # noqa: F401, registers SG13_dev
 
 OUT = ROOT / "build" / "layout" / "sbgr_core.gds"

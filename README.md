@@ -14,7 +14,7 @@ sbgr is a 0.600 V voltage reference with a 1.0 uA bias-current output for the AD
 
 ## Results
 
-Every figure below comes from `signoff run signoff/sbgr.toml --release` on commit 914429d, run on a clean clone. It ended SIGNOFF PASS. Later commits change documents, tests and the model testbench's trim check only. The rows ran with sbgr_core drawn and extracted (capacitance only) and the other three blocks as schematics, at the corners tt (1.2 V, 27 C), slow_cold (ss, wcs, 1.08 V, -40 C) and fast_hot (ff, bcs, 1.32 V, 85 C). signoff marks these rows "on the schematic" because three of the four blocks have no layout. The mismatch rows ran 30 fixed-seed samples at tt. The range gives the least and greatest value over the corners and the temperatures each row names. The datasheet (doc/datasheet.md) gives the same run in full, with its curves.
+Every figure below comes from `signoff run signoff/sbgr.toml --release` on commit 914429d, run on a clean clone. It ended SIGNOFF PASS. Later commits change documents and tests, the model testbench's runs at codes -8 and +7, the layout script's temporary folder and the order of CI's sign-off runs, and no row's figure. The rows ran with sbgr_core drawn and extracted (capacitance only) and the other three blocks as schematics, at the corners tt (1.2 V, 27 C), slow_cold (ss, wcs, 1.08 V, -40 C) and fast_hot (ff, bcs, 1.32 V, 85 C). signoff marks these rows "on the schematic" because three of the four blocks have no layout. The mismatch rows ran 30 fixed-seed samples at tt. The range gives the least and greatest value over the corners and the temperatures each row names. The datasheet (doc/datasheet.md) gives the same run in full, with its curves.
 
 | figure | limit | result | worst case |
 |---|---|---|---|
