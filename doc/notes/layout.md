@@ -97,3 +97,7 @@ LVS matched on the first run. DRC failed on three kinds of error, and the extrac
 | op testbench over 10 minutes a corner | the sparse solver's fill-in on the coupled resistor chains, as above | KLU in the configuration's simulator options |
 
 Two rules were met by design before the first run. The pSD of neighbouring resistor strips would stand 0.04 um apart (pSD.b asks 0.31 um), so pSD and EXTBlock are drawn across each row. The pSD of the bipolar ties is drawn across to the units' rings for the same reason.
+
+## Two drawings at once
+
+In a CI run of commit e5bf497 the two R0 faults rebuilt the layout in two copies of the project at the same moment, and one build stopped in the PDK's PCell library with FileNotFoundError on /tmp/rfcmim_code_pre.py. The library writes each preprocessed PCell module under a fixed name in the temp folder and deletes it after loading, so a second run that starts meanwhile loses its file. signoff counts a failed fault build as no catch, so the run failed. layout/sbgr_core.py now points Python's temp folder at one of its own before it loads the library and removes it at exit. Three drawings started together then gave the same layout.
