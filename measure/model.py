@@ -324,6 +324,8 @@ def crossing(x, y, target):
     y = np.asarray(y, float) - target
     if len(x) < 2 or not (np.diff(x) > 0).all():
         raise MeasureError("the sweep does not rise")
+    if not np.isfinite(y).all():
+        raise MeasureError("the swept value is not finite everywhere")
     above = y > 0
     changes = np.flatnonzero(above[1:] != above[:-1])
     if len(changes) != 1:

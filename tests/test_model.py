@@ -140,6 +140,12 @@ def test_crossing_not_once_fails(y):
         sbgr.crossing(np.linspace(0, 1, 11), y, 2.0 if y[-1] == 1 else 0.5)
 
 
+def test_crossing_refuses_a_gap():
+    y = np.log(np.array([-1e-9, 1e-9, 2e-9, 4e-9, 8e-9]))
+    with pytest.raises(MeasureError):
+        sbgr.crossing(np.linspace(0, 1, 5), y, np.log(3e-9))
+
+
 def test_worst_in_both_orders():
     temps = [-40, 27, 85]
     model = {-40: 0.6010, 27: 0.6020, 85: 0.6004}
