@@ -30,10 +30,20 @@ xmno gate nbias vss vss sg13_lv_nmos w=3.75u l=60u        ; 0.5 ua sink; a stron
 xcc o1 cz cap_cmim w=60u l=60u                         ; crossing near 70 khz at fast_hot for phase margin
 xrz cz gate vss rhigh w=1u l=85u             ; lhp zero lifts the phase at crossing; longer cuts the gain margin at slow_cold
 
-* power-down and start-up hold
+* power-down
 xmen1 o1 en vdd vdd sg13_lv_pmos w=0.5u l=0.5u
 xmen2 gate en vdd vdd sg13_lv_pmos w=0.5u l=0.5u
-xmhold o1 holdb vdd vdd sg13_lv_pmos w=0.5u l=0.5u
+
+* start-up hold
+* While the starter injects, o1 sits on a tenth-scale replica of the output stage, so the
+* output device already carries the sink's current when the starter lets go. Held at vdd
+* instead, o1 had to slew down through cc while the sink ran the core up to five times its current.
+xmholdp hold holdb vdd vdd sg13_lv_pmos w=0.15u l=0.5u     ; hold is holdb inverted
+xmholdn hold holdb vss vss sg13_lv_nmos w=0.15u l=0.13u
+xmhold o1 holdb hr vdd sg13_lv_pmos w=0.5u l=0.5u          ; joins o1 to the replica while holdb is low
+xmhr hr hr vdd vdd sg13_lv_pmos w=2u l=2u                  ; xmo at a tenth
+xmhn hr nbias hn vss sg13_lv_nmos w=0.375u l=60u           ; xmno at a tenth
+xmhe hn hold vss vss sg13_lv_nmos w=0.3u l=0.13u           ; replica draws nothing once released
 
 * wire loads, estimated
 cw_o1 o1 vss 10f
@@ -42,5 +52,6 @@ cw_f1 f1 vss 5f
 cw_f2 f2 vss 5f
 cw_tail tail vss 5f
 cw_gate gate vss 20f
+cw_hr hr vss 5f
 
 .ends sbgr_amp
