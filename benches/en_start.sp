@@ -7,9 +7,9 @@ ven enp 0 pwl(0 0 {edge_start} 0 {edge_start+edge_time} {vdd})
 vstart tstart 0 {edge_start}
 .control
 set num_threads=1
-save v(vref) v(tstart)
+save v(vref) i(vmirror) v(tstart)
 tran 20n 100u
-wrdata startup.dat v(vref)
+wrdata startup.dat v(vref) i(vmirror)
 let t0 = v(tstart)[0]
 echo $&t0 > startup.t0
 .endc

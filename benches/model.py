@@ -182,8 +182,8 @@ def line_deck(header, netlist, temp, code_runs):
 
 def startup_deck(header, netlist, vdd):
     body = (surroundings() + f"vsup vs 0 pwl(0 0 2u 0 12u {vdd})\neen enp 0 vdd 0 1\n"
-            ".control\nset num_threads=1\nsave v(vref)\ntran 20n 150u\nwrdata startup.dat v(vref)\n"
-            ".endc")
+            ".control\nset num_threads=1\nsave v(vref) i(vmirror)\ntran 20n 150u\n"
+            "wrdata startup.dat v(vref) i(vmirror)\n.endc")
     return deck("sbgr start-up from a 10 us supply ramp", header, netlist, body)
 
 

@@ -18,9 +18,9 @@ voffset tb_amp tb {offset}
 
 .control
 set num_threads=1
-save v(vref) v(tstart)
+save v(vref) i(vmirror) v(tstart)
 tran 200n 1.3m
-wrdata startup.dat v(vref)
+wrdata startup.dat v(vref) i(vmirror)
 let t0 = v(tstart)[0]
 echo $&t0 > startup.t0
 .endc

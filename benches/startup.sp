@@ -9,9 +9,9 @@ vsup vs 0 pwl(0 0 {ramp_start} 0 {ramp_start+ramp_time} {vdd})
 een enp 0 vdd 0 1
 .control
 set num_threads=1
-save v(vref) v(tstart)
+save v(vref) i(vmirror) v(tstart)
 tran 20n 150u
-wrdata startup.dat v(vref)
+wrdata startup.dat v(vref) i(vmirror)
 let t0 = v(tstart)[0]
 echo $&t0 > startup.t0
 .endc

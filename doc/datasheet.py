@@ -18,7 +18,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from measure import MeasureError, drift, line, loop, psrr, psrr_sweep, startup, trim  # noqa: E402
-from measure.wrdata import drop_repeated_times, read_numbers, read_wrdata  # noqa: E402
+from measure.wrdata import read_wrdata  # noqa: E402
 
 PLOTS = ROOT / "doc" / "plots"
 CORNERS = ("tt", "slow_cold", "fast_hot")
@@ -271,10 +271,7 @@ def plot_startup(run, output):
             figures = startup.measure(folder)
             if "time_us" not in figures:
                 raise DataError(f"{folder}: VREF never started")
-            path = folder / "startup.dat"
-            time, (vref,) = read_wrdata(path, 1)
-            time, vref = drop_repeated_times(time, vref, path)
-            (t0,) = read_numbers(folder / "startup.t0", 1)
+            time, vref, _, t0 = startup.read(folder)
             axes.plot(time * 1e6, vref, STYLES[temperature], lw=1, color=COLOURS[corner],
                       label=f"{corner}, {temperature} C, {figures['time_us']:.1f} us")
             run.record("startup.png", f"{corner}, {temperature} C", folder,

@@ -59,8 +59,23 @@ def ngspice(deck, folder):
 def exponential_settling(folder, start, tau, t0):
     time = np.linspace(0, t0 + 25 * tau, 4001)
     step = np.exp(-np.clip(time - t0, 0, None) / tau)
-    write_wrdata(folder / "startup.dat", time, 0.6 + (start - 0.6) * step)
+    vref = 0.6 + (start - 0.6) * step
+    write_wrdata(folder / "startup.dat", time, vref, 1e-6 * vref / 0.6)
     (folder / "startup.t0").write_text(f"{t0:G}\n")
+
+
+def bumps(time, first, second):
+    # triangles 2 us wide at half height, centred on samples at 15 and 30 us
+    return sum(height * np.clip(1 - np.abs(time - centre) / 2e-6, 0, None)
+               for height, centre in ((first, 15e-6), (second, 30e-6)))
+
+
+def write_bumps(folder, vref_heights, ibias_heights):
+    time = np.linspace(0, 60e-6, 6001)
+    rise = 1 - np.exp(-time / 1e-6)
+    write_wrdata(folder / "startup.dat", time, 0.55 * rise + bumps(time, *vref_heights),
+                 1.2e-6 * rise + bumps(time, *ibias_heights))
+    (folder / "startup.t0").write_text("0\n")
 
 
 def test_startup_exponential_from_below(tmp_path):
@@ -68,12 +83,16 @@ def test_startup_exponential_from_below(tmp_path):
     result = figures("startup", tmp_path)
     assert result["time_us"] == pytest.approx(3 * np.log(100), rel=1e-3)
     assert result["vref_v"] == pytest.approx(0.6, rel=1e-6)
+    assert result["vref_peak_pct"] == 0
+    assert result["ibias_peak_ua"] == pytest.approx(1.0, rel=1e-6)
 
 
 def test_startup_exponential_from_above(tmp_path):
     exponential_settling(tmp_path, 1.8, 3e-6, 2e-6)
     result = figures("startup", tmp_path)
     assert result["time_us"] == pytest.approx(3 * np.log(200), rel=1e-3)
+    assert result["vref_peak_pct"] == pytest.approx(200, rel=1e-6)
+    assert result["ibias_peak_ua"] == pytest.approx(3.0, rel=1e-6)
 
 
 def test_startup_last_entry_after_overshoot():
@@ -81,17 +100,49 @@ def test_startup_last_entry_after_overshoot():
     result = figures("startup", CASES / "startup_overshoot")
     assert result["time_us"] == pytest.approx(5.8, abs=1e-6)
     assert result["vref_v"] == pytest.approx(0.6, abs=1e-9)
+    assert result["vref_peak_pct"] == pytest.approx(20, abs=1e-6)
+    assert result["ibias_peak_ua"] == pytest.approx(1.8, abs=1e-6)
 
 
 def test_startup_last_entry_after_undershoot():
     # 0.66 V at 6 us, 0.60 V at 7 us: the upper edge 0.606 V is crossed at 6.9 us
     result = figures("startup", CASES / "startup_undershoot")
     assert result["time_us"] == pytest.approx(5.9, abs=1e-6)
+    assert result["vref_peak_pct"] == pytest.approx(50, abs=1e-6)
+    assert result["ibias_peak_ua"] == pytest.approx(2.6, abs=1e-6)
+
+
+@pytest.mark.parametrize("heights", [(0.11, 0.055), (0.055, 0.11)])
+def test_startup_vref_peak_takes_the_larger_bump(tmp_path, heights):
+    # 0.11 V over a final 0.55 V is 20 %; against the peak it would read 16.7 %, against 0.6 V 18.3 %
+    write_bumps(tmp_path, heights, (0.3e-6, 0.3e-6))
+    result = figures("startup", tmp_path)
+    assert result["vref_v"] == pytest.approx(0.55, rel=1e-6)
+    assert result["vref_peak_pct"] == pytest.approx(20, abs=1e-3)
+
+
+@pytest.mark.parametrize("heights", [(1.5e-6, 0.6e-6), (0.6e-6, 1.5e-6)])
+def test_startup_ibias_peak_takes_the_larger_bump(tmp_path, heights):
+    write_bumps(tmp_path, (0.02, 0.02), heights)
+    result = figures("startup", tmp_path)
+    assert result["ibias_peak_ua"] == pytest.approx(2.7, abs=1e-4)
+
+
+def test_startup_flat_start_has_no_peak(tmp_path):
+    # a straight rise to exactly the final value, held there
+    time = np.linspace(0, 50e-6, 501)
+    vref = np.minimum(time / 10e-6, 1) * 0.6
+    write_wrdata(tmp_path / "startup.dat", time, vref, vref * 1e-6 / 0.6)
+    (tmp_path / "startup.t0").write_text("0\n")
+    result = figures("startup", tmp_path)
+    assert result["vref_peak_pct"] == 0
+    assert result["ibias_peak_ua"] == pytest.approx(1.0, rel=1e-9)
 
 
 def test_startup_settled_before_t0_is_negative(tmp_path):
     time = np.linspace(0, 100e-6, 2001)
-    write_wrdata(tmp_path / "startup.dat", time, 0.6 * (1 - np.exp(-time / 1e-6)))
+    vref = 0.6 * (1 - np.exp(-time / 1e-6))
+    write_wrdata(tmp_path / "startup.dat", time, vref, vref * 1e-6 / 0.6)
     (tmp_path / "startup.t0").write_text("2E-05\n")
     result = figures("startup", tmp_path)
     assert result["time_us"] == pytest.approx(np.log(100) - 20, abs=1e-3)
@@ -102,6 +153,8 @@ def test_startup_rc_step_through_ngspice(tmp_path):
     result = figures("startup", tmp_path)
     assert result["time_us"] == pytest.approx(10 * np.log(100), rel=1e-3)
     assert result["vref_v"] == pytest.approx(0.6, rel=1e-4)
+    assert result["vref_peak_pct"] == pytest.approx(0, abs=1e-6)
+    assert result["ibias_peak_ua"] == pytest.approx(1.0, rel=1e-4)
 
 
 def test_startup_keeps_the_later_of_repeated_time_points(tmp_path):
@@ -122,10 +175,12 @@ def startup_time_falls(folder):
 def test_startup_resting_at_zero_gives_no_time(tmp_path):
     exponential_settling(tmp_path, 0.0, 3e-6, 2e-6)
     time = np.linspace(0, 50e-6, 100)
-    write_wrdata(tmp_path / "startup.dat", time, 0.9e-3 * (1 - np.exp(-time / 3e-6)))
+    vref = 0.9e-3 * (1 - np.exp(-time / 3e-6))
+    write_wrdata(tmp_path / "startup.dat", time, vref, vref * 2e-6 / 0.9e-3)
     result = figures("startup", tmp_path)
-    assert set(result) == {"vref_v"}
+    assert set(result) == {"vref_v", "ibias_peak_ua"}
     assert result["vref_v"] == pytest.approx(0.9e-3, rel=1e-3)
+    assert result["ibias_peak_ua"] == pytest.approx(2.0, rel=1e-3)
 
 
 def startup_missing_data(folder):
@@ -144,13 +199,43 @@ def startup_garbled_data(folder):
 
 def startup_not_finite(folder):
     lines = (folder / "startup.dat").read_text().splitlines()
-    lines[100] = " 1.00000000e-06 nan "
+    lines[100] = " 1.00000000e-06 nan  1.00000000e-06 1.00000000e-06 "
     (folder / "startup.dat").write_text("\n".join(lines) + "\n")
 
 
-def startup_two_vectors(folder):
+def startup_missing_ibias(folder):
     time = np.linspace(0, 50e-6, 100)
-    write_wrdata(folder / "startup.dat", time, 0.6 * (1 - np.exp(-time / 3e-6)), time)
+    write_wrdata(folder / "startup.dat", time, 0.6 * (1 - np.exp(-time / 3e-6)))
+
+
+def startup_garbled_ibias(folder):
+    lines = (folder / "startup.dat").read_text().splitlines()
+    fields = lines[100].split()
+    lines[100] = " ".join(fields[:3] + [fields[3] + "A"])
+    (folder / "startup.dat").write_text("\n".join(lines) + "\n")
+
+
+def startup_ibias_not_finite(folder):
+    lines = (folder / "startup.dat").read_text().splitlines()
+    fields = lines[100].split()
+    lines[100] = " ".join(fields[:3] + ["nan"])
+    (folder / "startup.dat").write_text("\n".join(lines) + "\n")
+
+
+def startup_ibias_negative(folder):
+    data = np.loadtxt(folder / "startup.dat")
+    write_wrdata(folder / "startup.dat", data[:, 0], data[:, 1], -data[:, 3])
+
+
+def startup_ibias_zero(folder):
+    data = np.loadtxt(folder / "startup.dat")
+    write_wrdata(folder / "startup.dat", data[:, 0], data[:, 1], np.zeros(len(data)))
+
+
+def startup_three_vectors(folder):
+    time = np.linspace(0, 50e-6, 100)
+    vref = 0.6 * (1 - np.exp(-time / 3e-6))
+    write_wrdata(folder / "startup.dat", time, vref, vref * 1e-6 / 0.6, time)
 
 
 def startup_missing_t0(folder):
@@ -167,18 +252,20 @@ def startup_t0_outside(folder):
 
 def startup_nine_samples(folder):
     time = np.linspace(0, 50e-6, 9)
-    write_wrdata(folder / "startup.dat", time, 0.6 * (1 - np.exp(-time / 3e-6)))
+    vref = 0.6 * (1 - np.exp(-time / 3e-6))
+    write_wrdata(folder / "startup.dat", time, vref, vref * 1e-6 / 0.6)
 
 
 def startup_never_outside(folder):
     time = np.linspace(0, 50e-6, 100)
-    write_wrdata(folder / "startup.dat", time, np.full(100, 0.6))
+    write_wrdata(folder / "startup.dat", time, np.full(100, 0.6), np.full(100, 1e-6))
 
 
 @pytest.mark.parametrize("damage", [
     startup_missing_data, startup_empty_data, startup_garbled_data, startup_not_finite,
-    startup_two_vectors, startup_missing_t0, startup_t0_two_numbers, startup_t0_outside,
-    startup_nine_samples, startup_never_outside, startup_time_falls,
+    startup_missing_ibias, startup_garbled_ibias, startup_ibias_not_finite, startup_ibias_negative,
+    startup_ibias_zero, startup_three_vectors, startup_missing_t0, startup_t0_two_numbers,
+    startup_t0_outside, startup_nine_samples, startup_never_outside, startup_time_falls,
 ])
 def test_startup_refuses(tmp_path, damage):
     exponential_settling(tmp_path, 0.0, 3e-6, 2e-6)
