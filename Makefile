@@ -1,9 +1,10 @@
 SIGNOFF_CONFIG := signoff/sbgr.toml
 CORE_CONFIG := signoff/sbgr_core.toml
+SKEW_CONFIG := signoff/sbgr_skew.toml
 PYTHON := python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all build layout layout-png op logic test deps signoff flow datasheet crossings mismatch-groups clean
+.PHONY: all build layout layout-png op logic test deps signoff flow datasheet skew mismatch-groups clean
 
 all: build layout
 
@@ -37,6 +38,7 @@ test: build deps
 signoff: build layout
 	signoff run $(SIGNOFF_CONFIG)
 	signoff run $(CORE_CONFIG)
+	signoff run $(SKEW_CONFIG)
 
 # the trim register through the OpenROAD flow, timed at the slow and fast corners
 flow:
@@ -48,9 +50,10 @@ RUN ?= build/signoff/sbgr
 datasheet: deps
 	$(PYTHON) doc/datasheet.py $(RUN) $(DATASHEET_OPTIONS)
 
-# corner crossings on the short testbenches, outside CI, written to doc/crossings.md
-crossings: build layout
-	$(PYTHON) benches/crossings.py -j 3
+# the crossed corners, then doc/crossings.md from that run's table, also when rows fail
+skew: build layout deps
+	signoff run $(SKEW_CONFIG) || status=$$?; \
+	$(PYTHON) doc/crossings.py build/signoff/sbgr_skew && exit $${status:-0}
 
 # mismatch on one device group at a time, outside CI
 mismatch-groups: build

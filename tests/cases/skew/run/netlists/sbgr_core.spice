@@ -1,0 +1,1 @@
+* sbgr_core, extracted by Magic

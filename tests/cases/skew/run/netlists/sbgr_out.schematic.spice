@@ -1,0 +1,1 @@
+* sbgr_out

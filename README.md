@@ -80,11 +80,11 @@ The main job draws the core and runs the operating-point testbench at tt with th
 
     make op
 
-The tests (the measurement code, the model bench's reader and fits, the model itself, the logic bench script, the flow's report reader, the datasheet script, the rule script and the netlists) run with:
+The tests (the measurement code, the model bench's reader and fits, the model itself, the logic bench script, the flow's report reader, the datasheet and crossings scripts, the rule script and the netlists) run with:
 
     make test
 
-`make signoff` runs both sign-off configurations, as CI does in `.ci/run`, and `make datasheet` then draws doc/plots/ from that run. `make logic` runs the trim register's testbench and reset test in Icarus, `make flow` the register's OpenROAD flow (about a minute), `make layout` writes build/layout/sbgr_core.gds, `make layout-png` the layout plot, `make crossings` the corner crossings (about 50 minutes on 3 cores) and `make mismatch-groups` the mismatch decomposition.
+`make signoff` runs the three sign-off configurations, as CI does in `.ci/run`, and `make datasheet` then draws doc/plots/ from that run. `make logic` runs the trim register's testbench and reset test in Icarus, `make flow` the register's OpenROAD flow (about a minute), `make layout` writes build/layout/sbgr_core.gds, `make layout-png` the layout plot, `make skew` the crossed corners of signoff/sbgr_skew.toml followed by doc/crossings.md from that run's table, and `make mismatch-groups` the mismatch decomposition.
 
 The model (model/sbgr_model.sv) takes its parameters from a file named by `+sbgr_params=FILE`. The model testbench of the sign-off writes one for each corner as build/signoff/sbgr/spec/model/CORNER/params.txt. Its ports and parameters are listed in the datasheet.
 
@@ -94,11 +94,11 @@ The model (model/sbgr_model.sv) takes its parameters from a file named by `+sbgr
 |---|---|
 | circuits/ | one subcircuit a block: sbgr_core (typed out by gen_core.py), sbgr_amp, sbgr_start, sbgr_out, and the top sbgr |
 | layout/ | the KLayout script of the drawn core, its plot, and the own LU.b and wide-metal measurement |
-| benches/ | ngspice testbenches, one a figure group, the shared fixture, the crossing run and the mismatch decomposition, and in benches/logic the Icarus testbenches of the trim register with their script |
+| benches/ | ngspice testbenches, one a figure group, the shared fixture and the mismatch decomposition, and in benches/logic the Icarus testbenches of the trim register with their script |
 | rtl/ | the trim register sbgr_trim |
 | model/ | the real-number model sbgr_model |
 | measure/ | the Python code that turns testbench data into figures |
 | flow/ | the OpenROAD flow of the trim register, its constraints and the code that reads its reports |
-| signoff/ | the two sign-off configurations, the locked limits and the pending list |
+| signoff/ | the sign-off configurations of the whole reference, of the drawn core and of the crossed corners, the locked limits and the pending list |
 | tests/ | tests of the measurement code, the rule script and the netlists, the test cases and the planted faults |
-| doc/ | the design review table, design notes, the corner crossings, the layout plot, and the datasheet plots with their generator |
+| doc/ | the design review table, design notes, the corner crossings and the datasheet plots with their generators, and the layout plot |

@@ -11,3 +11,7 @@ The testbench compares VREF with the model's own code-0 value and reads t_start 
 ## startup_overshoot and startup_undershoot
 
 Each folder holds a hand-written startup.dat in the layout that ngspice's wrdata gives the start-up testbenches (time and VREF, then time and IBIAS in A), one sample a microsecond from 0 to 11 us, and a startup.t0 of 1 us. VREF settles at 0.6 V after a peak of 0.72 V at 5 us (overshoot), or from 0.9 V through a dip to 0.5 V (undershoot). IBIAS peaks at 1.8 uA at 4 us and settles at 1.0 uA (overshoot), or peaks at 2.6 uA at 5 us and settles at 1.05 uA (undershoot).
+
+## skew
+
+skew/run stands for a run folder of `signoff run signoff/sbgr_skew.toml`, cut down to what doc/crossings.py reads: a report.json with made-up input hashes, a two-row spec/table.md in signoff's layout, and one-line netlists that mark sbgr_core as extracted and the other blocks as schematics. skew/sbgr_skew.toml holds two of the configuration's corners, and skew/crossings.md is the document that the script must write from them.
