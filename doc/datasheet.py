@@ -286,6 +286,37 @@ def plot_startup(run, output):
     run.captions.append(("startup.png", "VREF after a 10 us supply ramp, three corners at -40 and 85 C"))
 
 
+# wake-up peaks at the two extreme corners, each at its own temperature
+
+WAKEUPS = (("slow_cold", -40), ("fast_hot", 85))
+WAKEUP_CODES = {0: ":", 15: "-"}
+
+
+def plot_wakeup(run, output):
+    figure, (top, bottom) = new_figure(rows=2)
+    for corner, temperature in WAKEUPS:
+        for code, style in WAKEUP_CODES.items():
+            folder = run.bench("startup", f"{corner}_code_{code}_temp_{temperature}")
+            figures = startup.measure(folder)
+            if "time_us" not in figures:
+                raise DataError(f"{folder}: VREF never started")
+            time, vref, ibias, _ = startup.read(folder)
+            label = f"{corner}, {temperature} C, pins {code:04b}"
+            top.plot(time * 1e6, vref, style, lw=1, color=COLOURS[corner], label=label)
+            bottom.plot(time * 1e6, ibias * 1e6, style, lw=1, color=COLOURS[corner], label=label)
+            run.record("wakeup.png", label, folder,
+                       f"VREF peak {figures['vref_peak_pct']:.1f} % above {figures['vref_v']:.4f} V, "
+                       f"IBIAS peak {figures['ibias_peak_ua']:.2f} uA, settled in {figures['time_us']:.1f} us")
+    top.set(xlim=(0, 60), ylabel="VREF (V)", title="wake-up, supply ramped from 2 to 12 us")
+    bottom.set(xlabel="time (us)", ylabel="IBIAS (uA)")
+    for axes in (top, bottom):
+        axes.grid(alpha=0.3)
+    legend_below(bottom, columns=2)
+    save(run, figure, output / "wakeup.png")
+    run.captions.append(("wakeup.png", "VREF and IBIAS after a 10 us supply ramp at slow_cold, -40 C and "
+                         "fast_hot, 85 C, pins 0000 and 1111"))
+
+
 # supply rejection
 
 def plot_rejection(run, output):
@@ -458,7 +489,7 @@ def main(arguments):
         model_note = None
         try:
             run = Run(folder)
-            for plot in (plot_temperature, plot_mismatch, plot_supply, plot_startup, plot_rejection,
+            for plot in (plot_temperature, plot_mismatch, plot_supply, plot_startup, plot_wakeup, plot_rejection,
                          plot_loop, plot_trim):
                 plot(run, output)
             try:

@@ -14,7 +14,7 @@ from test_measure import (CODES, SUPPLIES, TEMPERATURES, TONES, exponential_sett
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ["tt", "slow_cold", "fast_hot"]
 PLOTS = {"vref_temperature.png", "ibias_temperature.png", "vref_temperature_mismatch.png", "vref_supply.png",
-         "startup.png", "psrr_frequency.png", "loop_gain.png", "trim.png"}
+         "startup.png", "wakeup.png", "psrr_frequency.png", "loop_gain.png", "trim.png"}
 
 
 def bench(run, name, folder):
@@ -55,6 +55,9 @@ def complete_run(tmp_path_factory):
             folder = bench(run, "line", f"{corner}_temp_{temperature}")
             write_wrdata(folder / "line.dat", SUPPLIES, 0.6 + 5e-3 * (SUPPLIES - 1.2))
             exponential_settling(bench(run, "startup", f"{corner}_temp_{temperature}"), 0.0, 3e-6, 2e-6)
+    for corner, temperature in (("slow_cold", -40), ("fast_hot", 85)):
+        for code in (0, 15):
+            exponential_settling(bench(run, "startup", f"{corner}_code_{code}_temp_{temperature}"), 0.0, 3e-6, 2e-6)
     for sample in (1, 2, 3):
         write_drift(bench(run, "drift", f"tt_vdd_1.2_sample_{sample}"), sample * 1e-6)
     write_sweep(bench(run, "psrr_sweep", "tt"))
