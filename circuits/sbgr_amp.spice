@@ -1,8 +1,8 @@
 .subckt sbgr_amp vdd vss en holdb ta tb pbias gate
 
 * bias from the core current
-xmpb1 nbias pbias vdd vdd sg13_lv_pmos w=1.2u l=12u       ; 0.2 ua, a fifth of the core branch
-xmnb nbias nbias vss vss sg13_lv_nmos w=1.5u l=60u        ; sink reference, same density as the sinks
+xmpb1 nbias pbias vdd vdd sg13_lv_pmos w=2.4u l=12u       ; 0.4 ua, so nbias follows the core within a few us at start
+xmnb nbias nbias vss vss sg13_lv_nmos w=3u l=60u          ; sink reference, same density as the sinks
 xmpb2 ncas pbias vdd vdd sg13_lv_pmos w=0.6u l=12u        ; 0.1 ua for the cascode bias
 xmnc ncas ncas ncasx vss sg13_lv_nmos w=1u l=4u           ; cascode gate one vgs above the stack
 xmnct ncasx ncas vss vss sg13_lv_nmos w=0.3u l=40u          ; triode, sets the sinks' drain voltage
@@ -35,15 +35,16 @@ xmen1 o1 en vdd vdd sg13_lv_pmos w=0.5u l=0.5u
 xmen2 gate en vdd vdd sg13_lv_pmos w=0.5u l=0.5u
 
 * start-up hold
-* While the starter injects, o1 sits on a tenth-scale replica of the output stage, so the
-* output device already carries the sink's current when the starter lets go. Held at vdd
-* instead, o1 had to slew down through cc while the sink ran the core up to five times its current.
+* While the starter injects, o1 sits on a replica of the output stage, so the output device
+* already carries the sink's current when the starter lets go. Held at vdd instead, o1 had to
+* slew down through cc while the sink ran the core up to five times its current. The replica is
+* full size because cc's charging current also flows through it.
 xmholdp hold holdb vdd vdd sg13_lv_pmos w=0.15u l=0.5u     ; hold is holdb inverted
 xmholdn hold holdb vss vss sg13_lv_nmos w=0.15u l=0.13u
 xmhold o1 holdb hr vdd sg13_lv_pmos w=0.5u l=0.5u          ; joins o1 to the replica while holdb is low
-xmhr hr hr vdd vdd sg13_lv_pmos w=2u l=2u                  ; xmo at a tenth
-xmhn hr nbias hn vss sg13_lv_nmos w=0.375u l=60u           ; xmno at a tenth
-xmhe hn hold vss vss sg13_lv_nmos w=0.3u l=0.13u           ; replica draws nothing once released
+xmhr hr hr vdd vdd sg13_lv_pmos w=20u l=2u                 ; copy of xmo
+xmhn hr nbias hn vss sg13_lv_nmos w=3.75u l=60u            ; copy of xmno
+xmhe hn hold vss vss sg13_lv_nmos w=1u l=0.13u             ; replica draws nothing once released
 
 * wire loads, estimated
 cw_o1 o1 vss 10f
