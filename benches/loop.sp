@@ -7,7 +7,7 @@ een enp 0 vdd 0 1
 * the four blocks wired as in sbgr, with the probe between the output stage and the gate net
 xcore vdd 0 gate va vb ta tb vref ibias s3 s2 s1 s0 sbgr_core
 xamp vdd 0 en holdb ta tb gate xo sbgr_amp
-xstart vdd 0 en vref gate holdb sbgr_start
+xstart vdd 0 en gate holdb sbgr_start
 xout vdd 0 en t3 t2 t1 t0 s3 s2 s1 s0 sbgr_out
 
 * 1 mv tones in series with the gate net, then 1 na tones into the output node

@@ -8,7 +8,7 @@ vstart tstart 0 {ramp_start+ramp_time*min(1, 1.08/vdd)}
 * sbgr wiring with the offset in series with the amplifier's tb input
 xcore vdd 0 gate va vb ta tb vref ibias s3 s2 s1 s0 sbgr_core
 xamp vdd 0 en holdb ta tb_amp gate gate sbgr_amp
-xstart vdd 0 en vref gate holdb sbgr_start
+xstart vdd 0 en gate holdb sbgr_start
 xout vdd 0 en t3 t2 t1 t0 s3 s2 s1 s0 sbgr_out
 voffset tb_amp tb {offset}
 

@@ -8,7 +8,11 @@ xmnc ncas ncas ncasx vss sg13_lv_nmos w=1u l=4u           ; cascode gate one vgs
 xmnct ncasx ncas vss vss sg13_lv_nmos w=0.3u l=40u          ; triode, sets the sinks' drain voltage
 
 * input pair in its own well
-xmtail tail pbias vdd vdd sg13_lv_pmos w=3u l=12u          ; 0.5 ua tail
+* The tail is mirrored from nbias, not from the core's gate, so at start-up it grows with
+* the folding sinks and the first stage stays balanced while nbias charges.
+xmnt ptail nbias vss vss sg13_lv_nmos w=0.75u l=60u       ; 0.1 ua, tail follows the sinks
+xmpt ptail ptail vdd vdd sg13_lv_pmos w=0.6u l=12u
+xmtail tail ptail vdd vdd sg13_lv_pmos w=3u l=12u          ; 0.5 ua tail
 xmi1 f1 ta tail tail sg13_lv_pmos w=32u l=4u              ; weak inversion, 128 um2 for offset
 xmi2 f2 tb tail tail sg13_lv_pmos w=32u l=4u
 
@@ -24,7 +28,7 @@ xml2 o1 d1 vdd vdd sg13_lv_pmos w=4u l=10u
 
 * output stage
 xmo gate o1 vdd vdd sg13_lv_pmos w=20u l=2u               ; weak inversion, gm well above the self-bias feedback
-xmno gate nbias vss vss sg13_lv_nmos w=3.75u l=60u        ; 0.5 ua sink; a stronger one feeds the self-bias loop and relaxes at en start
+xmno gate nbias vss vss sg13_lv_nmos w=3.75u l=60u        ; 0.5 ua sink; a stronger one relaxes at en start
 
 * miller compensation between two nodes that both follow vdd
 xcc o1 cz cap_cmim w=60u l=60u                         ; crossing near 70 khz at fast_hot for phase margin
