@@ -7,6 +7,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 CIRCUITS = ROOT / "circuits"
+BENCHES = ROOT / "benches"
 OWN = {"sbgr", "sbgr_core", "sbgr_amp", "sbgr_start", "sbgr_out"}
 
 
@@ -15,6 +16,42 @@ def instances(path):
         line = re.split(r"\s[;$]\s", line)[0].strip()
         if line.lower().startswith("x"):
             yield line.split()
+
+
+def ports():
+    found = {}
+    for path in CIRCUITS.glob("*.spice"):
+        for line in path.read_text().splitlines():
+            fields = line.split()
+            if fields and fields[0].lower() == ".subckt":
+                found[fields[1]] = fields[2:]
+    return found
+
+
+def test_own_subcircuits_are_all_found():
+    assert set(ports()) == OWN
+
+
+def test_starter_ports():
+    assert ports()["sbgr_start"] == ["vdd", "vss", "en", "gate", "holdb"]
+
+
+DECKS = sorted([*CIRCUITS.glob("*.spice"), *BENCHES.glob("*.sp"), *BENCHES.glob("*.inc")])
+
+
+@pytest.mark.parametrize("path", DECKS, ids=lambda path: path.name)
+def test_instances_of_own_subcircuits_match_their_ports(path):
+    counts = {name: len(names) for name, names in ports().items()}
+    for fields in instances(path):
+        nodes = [field for field in fields[1:] if "=" not in field]
+        if nodes and nodes[-1] in counts:
+            assert len(nodes) - 1 == counts[nodes[-1]], fields
+
+
+def test_every_starter_instance_is_checked():
+    users = sorted(path.name for path in DECKS
+                   if any(fields[-1] == "sbgr_start" for fields in instances(path)))
+    assert users == ["loop.sp", "sbgr.spice", "start_offset.sp", "start_window.sp"]
 
 
 def test_core_netlist_is_the_generator_output(tmp_path):
