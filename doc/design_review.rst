@@ -122,3 +122,13 @@ The plan was worked through case by case before design, again after a second rea
      - Breaks en_start_time at a corner crossing
      - The output sink stays at 0.5 uA and the phase margin comes from Cc instead.
      - en_start at every crossing (doc/crossings.md)
+   * - L1
+     - Every wake-up drove VREF towards the supply and IBIAS to five to seven times its value (1.211 V and 5.35 uA at fast_hot, 85 C, pins 1111; 7.23 uA at slow_cold, -40 C, pins 0000), because o1 was held at vdd while the starter injected and the output sink then ran the core up while o1 slewed back through Cc. No row saw it.
+     - Disturbs the ADC's buffer and the front end's bias on every wake-up
+     - o1 is held on a full-size replica of the output stage while the starter injects, the first stage's tail follows nbias, the starter senses a fast replica of the core current and fades its injection before it trips, and holdb follows the release by about 1 us (doc/notes/wake_up.md).
+     - startup_vref_peak, startup_ibias_peak, en_start_vref_peak, en_start_ibias_peak at every corner of signoff/sbgr.toml and signoff/sbgr_skew.toml; tests of measure/startup.py
+   * - E1
+     - A starter that senses vref, or any tap of R2, keeps injecting for 1.5 time constants after the core current is right once a capacitor of 5 to 10 pF sits on vref, and its release left the 0.37 to 0.545 V window at sf, -40 C, 1.32 V (0.554 V) and fs, 85 C, 1.08 V (0.354 V).
+     - Breaks the wake-up rows with a vref capacitor; start_release at the skewed processes
+     - The starter compares replicas of a core source, each into its own rppd resistor, against a quarter of vdd from four matched PMOS diodes in their own wells. It has no vref port, so no capacitor on vref can delay it, and the skew of its threshold devices no longer moves the release (doc/notes/starter.md).
+     - start_release and start_idd_on in signoff/sbgr_skew.toml at sf and fs; start_release at every corner of signoff/sbgr.toml
