@@ -4,8 +4,10 @@ vsup vs 0 {vdd}
 ven enp 0 pwl(0 0 20u 0 21u {vdd})
 
 * the core's gate net held by a source and lowered slowly, so VREF follows the core current
-* without lag while the starter decides when to let go
-vgate gate 0 pwl(0 {vdd} 30u {vdd} 230u {vdd-0.9})
+* without lag while the starter decides when to let go. It starts 0.2 V below vdd rather than
+* at vdd, because with the bipolars at exactly zero current at -40 C the en edge stalls their
+* thermal nodes (timestep too small at sf and at ff with bcs passives).
+vgate gate 0 pwl(0 {vdd-0.2} 30u {vdd-0.2} 230u {vdd-0.9})
 xcore vdd 0 gate va vb ta tb vref ibias s3 s2 s1 s0 sbgr_core
 xout vdd 0 en t3 t2 t1 t0 s3 s2 s1 s0 sbgr_out
 
@@ -27,10 +29,10 @@ let inject_raw = 1
 let release_raw = -1
 let on_raw = -1
 
-* en low, core off
+* en low, core nearly off
 meas tran off_raw find i(vstarter) at=15u
 
-* en high, gate still near vdd, so the injector runs at full strength
+* en high, core current still a few nA, so the injector runs at full strength
 meas tran inject_raw find i(vgate) at=40u
 
 * the injector lets go when drive falls for the last time
