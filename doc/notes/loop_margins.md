@@ -30,3 +30,14 @@ The doubled output sink with the 1/70 um resistor was kept at first. The crossin
 ## Result
 
 The amplifier keeps its 0.5 uA output sink and its 1/85 um nulling resistor, and Cc grows to 60 by 60 um, which moves the crossing at fast_hot from about 100 to 70 kHz. Both limits are met with margin at the three corners and at the crossings (doc/crossings.md). The 65 degree target is missed at fast_hot with the core extracted, and the 45 dB rejection target at slow_cold, because the lower crossing frequency leaves less loop gain at 10 kHz. A higher rejection at 10 kHz without a higher crossing frequency would need a lower supply coupling into the core, which was not tried. The figures at every corner are those of the sign-off run that the README names.
+
+## Relaxation case after the wake-up change
+
+The amplifier changed for the wake-up (doc/notes/wake_up.md): o1 is held on an output-stage replica during start-up, the tail follows nbias and nbias runs at 0.4 uA. The relaxation case and the low-margin crossing are now corners of signoff/sbgr_skew.toml. In the `.ci/run` of commit d008323 (core extracted, other blocks as schematics) they gave:
+
+| corner | en start, pins 0000 | en start, pins 1111 | VREF peak from en | phase margin |
+|---|---|---|---|---|
+| ss, bcs, 85 C, 1.32 V | 17.2 us, 0.5612 V | 17.3 us, 0.6325 V | 4.3 % | 64.4 deg |
+| ff, bcs, -40 C, 1.08 V | 12.1 us, 0.5617 V | 12.5 us, 0.6327 V | 1.0 % | 68.4 deg |
+
+Neither swings, and both margins hold the 55 degree limit with room. A hand run of the loop testbench with the output sink shortened to 0.75/12 um, tried for a lighter nbias, gave 58.8 degrees at fast_hot against 63.8 degrees with the 3.75/60 um sink, so the long sink stays.
