@@ -5,10 +5,10 @@ sbgr is a 0.600 V voltage reference with a 1.0 uA bias-current output for the AD
 ```
  vdd ──┬───────────────┬────────┬────────┬────────┬──────────────┐
    sbgr_amp           MP1      MP2      MP3      MP4         sbgr_start
-   folded PMOS pair,   │  gate ─┴────────┴────────┘              │ senses vref,
-   PMOS output ────────┘   │va     │vb       │vref    └─► ibias   │ pulls gate low,
-      ▲      ▲          Q1 x16  R0+Q2 x128   R2 ─ s3..s0          │ holds the amplifier
-      │ta    │tb         R1a/b    R1a/b       │                   │ until released
+   folded PMOS pair,   │  gate ─┴────────┴────────┘              │ senses a replica
+   PMOS output ────────┘   │va     │vb       │vref    └─► ibias   │ of the core current,
+      ▲      ▲          Q1 x16  R0+Q2 x128   R2 ─ s3..s0          │ pulls gate low and
+      │ta    │tb         R1a/b    R1a/b       │                   │ holds o1 until released
       └──────┴────────── divider taps        sbgr_out: trim switches from t3..t0
 ```
 

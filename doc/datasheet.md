@@ -13,18 +13,18 @@ with dVBE the difference of the two units' VBE at an area ratio of 8. A third so
 ```
  vdd ──┬───────────────┬────────┬────────┬────────┬──────────────┐
    sbgr_amp           MP1      MP2      MP3      MP4         sbgr_start
-   folded PMOS pair,   │  gate ─┴────────┴────────┘              │ senses vref,
-   PMOS output ────────┘   │va     │vb       │vref    └─► ibias   │ pulls gate low,
-      ▲      ▲          Q1 x16  R0+Q2 x128   R2 ─ s3..s0          │ holds the amplifier
-      │ta    │tb         R1a/b    R1a/b       │                   │ until released
+   folded PMOS pair,   │  gate ─┴────────┴────────┘              │ senses a replica
+   PMOS output ────────┘   │va     │vb       │vref    └─► ibias   │ of the core current,
+      ▲      ▲          Q1 x16  R0+Q2 x128   R2 ─ s3..s0          │ pulls gate low and
+      │ta    │tb         R1a/b    R1a/b       │                   │ holds o1 until released
       └──────┴────────── divider taps        sbgr_out: trim switches from t3..t0
 ```
 
 | block | contents |
 |---|---|
 | sbgr_core | MP1 to MP4 with dummies, Q1 (16 units) and Q2 (128 units), R0, both dividers, R2 with its four trim segments; drawn and extracted |
-| sbgr_amp | PMOS input pair folded into NMOS sinks with a PMOS mirror load, PMOS common-source output, Miller capacitor with a nulling resistor, bias from the core's gate node |
-| sbgr_start | stacked-NMOS inverter sensing vref, current-limited injector on the gate node, hold of the amplifier's first stage until release |
+| sbgr_amp | PMOS input pair folded into NMOS sinks with a PMOS mirror load, PMOS common-source output, Miller capacitor with a nulling resistor, bias from the core's gate node, a replica of the output stage that holds o1 during start-up |
+| sbgr_start | replicas of a core source into rppd compared with a quarter of vdd, an injector on the gate node that fades near the trip point, holdb for the amplifier |
 | sbgr_out | thick-oxide switches across the R2 segments of 8, 4, 2 and 1 units, and their drivers |
 
 ## Pins
@@ -47,7 +47,7 @@ with dVBE the difference of the two units' VBE at an area ratio of 8. A third so
 | load on ibias | NMOS diode of the next stage's mirror | | |
 | supply ramp | 10 us from 0 V | | |
 
-VREF must be buffered before any resistive load. The ADC must not use VREF before the start-up time has passed, because VREF overshoots towards the supply while the loop starts.
+VREF must be buffered before any resistive load. The ADC must not use VREF before the start-up time has passed. During a wake-up VREF rises to within a few percent above its final value and IBIAS stays below about 1.4 uA (Start-up and power-down).
 
 ## Electrical characteristics
 
@@ -108,9 +108,11 @@ R2 is 125 units at code 0, with 117 fixed from vref to s3 and segments of 8, 4, 
 
 ## Start-up and power-down
 
-With en high, the reference starts from a supply ramp. The starter senses vref, sinks a few uA from the gate node of the PMOS sources until vref passes its release threshold, and holds the amplifier's first stage off until then, so the loop starts from a defined state. After release it draws its load current only. Raising en on a settled supply starts the reference in the same way. With en low every branch is off. The starter's release threshold was checked at the corner crossings of process, supply and temperature outside the sign-off (doc/crossings.md). It leaves its window at sf, -40 C, 1.32 V (0.554 V) and at fs, 85 C, 1.08 V (0.354 V), where the whole reference still starts.
+With en high, the reference starts from a supply ramp. The starter replicates the core current with copies of a core source into rppd resistors and compares it with a quarter of vdd from four matched PMOS diodes. Below the trip point it sinks current from the gate node of the PMOS sources, fading as the current approaches the trip point, and holds the amplifier's o1 on a replica of the output stage, so the output device already carries its running current when the starter lets go. About 1 us after the release the amplifier takes over. The release lies at about 0.38 x vdd expressed as VREF at code 0. After the release the starter draws about 0.1 uA. Raising en on a settled supply starts the reference in the same way, and with en low every branch is off.
 
-During start-up VREF overshoots towards the supply, up to 1.2 V at fast_hot, before it settles (plots/startup.png). A consumer must wait for the start-up time before it uses VREF.
+WAKEUP_TEXT
+
+![wake-up](plots/wakeup.png)
 
 ## Drawn core
 

@@ -52,7 +52,7 @@ The figures come from `signoff sim` of the start_window testbench on commit c7a4
 | fs | typical | 85 | 1.08 | 0.413 | 1.30 | 0.104 | 1.69 |
 | ss | bcs | 85 | 1.32 | 0.507 | 2.03 | 0.121 | 0.46 |
 
-The release spans 0.403 to 0.516 V against the window of 0.37 to 0.545 V, 33 mV from its lower edge and 29 mV from its upper one. The supply range moves it by about 90 mV and process and temperature by about 20 mV. At the skewed processes the first starter released at 0.554 and 0.354 V, and this one at 0.500 and 0.413 V. The current after release is 0.094 to 0.139 uA against the 0.2 uA limit and misses the 0.1 uA target at most corners, because the slow replica alone draws about 0.07 uA.
+The release spans 0.403 to 0.516 V against the window of 0.37 to 0.545 V, 33 mV from its lower edge and 29 mV from its upper one. The supply range moves it by about 90 mV and process and temperature by about 20 mV. At the skewed processes the first starter released at 0.554 and 0.354 V, and this one at 0.500 and 0.413 V. The current after release is 0.094 to 0.139 uA against the 0.2 uA limit and misses the 0.1 uA target at most corners, because the slow replica alone draws about 0.08 uA.
 
 ## Failures met and their fixes
 
