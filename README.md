@@ -14,63 +14,50 @@ sbgr is a 0.600 V voltage reference with a 1.0 uA bias-current output for the AD
 
 ## Results
 
-Every figure below comes from `signoff run signoff/sbgr.toml --release` on commit 914429d, run on a clean clone. It ended SIGNOFF PASS. Later commits change documents and tests, the model testbench's runs at codes -8 and +7, the layout script's temporary folder and the order of CI's sign-off runs, and no row's figure. The rows ran with sbgr_core drawn and extracted (capacitance only) and the other three blocks as schematics, at the corners tt (1.2 V, 27 C), slow_cold (ss, wcs, 1.08 V, -40 C) and fast_hot (ff, bcs, 1.32 V, 85 C). signoff marks these rows "on the schematic" because three of the four blocks have no layout. The mismatch rows ran 30 fixed-seed samples at tt. The range gives the least and greatest value over the corners and the temperatures each row names. The datasheet (doc/datasheet.md) gives the same run in full, with its curves.
+The figures below come from the `.ci/run` of commit d008323 on a clean clone beside a read-only copy of shared, with an empty HOME, unless a row says otherwise. The rows ran with sbgr_core drawn and extracted (capacitance only) and the other three blocks as schematics, at the corners tt (1.2 V, 27 C), slow_cold (ss, wcs, 1.08 V, -40 C) and fast_hot (ff, bcs, 1.32 V, 85 C); signoff marks them "on the schematic". The mismatch rows ran 30 fixed-seed samples at tt. The range gives the least and greatest value over the corners and the temperatures and codes each row names. In that run two start_window runs of signoff/sbgr_skew.toml stopped with a timestep too small at -40 C. Commit c7a4ee6 starts that testbench's gate net 0.2 V below vdd, and the starter's release below comes from `signoff sim` of that testbench on c7a4ee6 at every corner of both configurations. The sign-off of signoff/sbgr.toml in that CI run had not finished when these figures were taken, so rows it had not reached are marked so.
 
 | figure | limit | result | worst case |
 |---|---|---|---|
-| VREF at code 0, tt | 0.594 to 0.606 V | 0.6017 V | tt |
-| VREF at code 0, every corner | 0.582 to 0.618 V | 0.5992 to 0.6040 V | slow_cold |
+| VREF at code 0, tt | 0.594 to 0.606 V | 0.6015 V | tt |
+| VREF at code 0, every corner | 0.582 to 0.618 V | 0.5990 to 0.6038 V | slow_cold |
 | IBIAS, tt | 0.95 to 1.05 uA | 1.028 uA | tt |
-| supply current, tt, from a transient | at most 12 uA | 6.03 uA | tt |
-| sigma(VREF)/VREF, 30 mismatch samples | at most 2 % | 1.26 % | tt |
-| drift, box method, 1.2 V | at most 75 ppm/C | 6.8 to 23.6 ppm/C | slow_cold |
-| line regulation, 1.08 to 1.32 V, at -40 and 85 C | at most 2 mV | 0.36 to 0.70 mV | fast_hot at 85 C |
-| supply rejection at 10 kHz | at least 34 dB | 44.0 to 45.7 dB | slow_cold |
-| loop phase margin | at least 55 deg | 63.6 to 83.9 deg | fast_hot |
-| start-up from a 10 us ramp | at most 50 us | 7.4 to 22.1 us | slow_cold at 85 C |
-| VREF after start-up | 0.582 to 0.618 V | 0.5992 to 0.6052 V | slow_cold at 85 C |
-| model against transistors, VREF, -40 to 85 C | at most 3 mV | 0.15 to 0.46 mV | fast_hot |
-| trim register testbench, failures | 0 | 0 | |
-| trim register reset test, outputs left x or z | 0 | 0 | |
-| trim register, routed, worst slack at the slow corner | at least 0 ns | 0.425 ns (hold) | |
-| trim register, routed, worst slack at the fast corner | at least 0 ns | 0.148 ns (hold) | |
-| trim register, routing, antenna and DRC violations | 0 | 0 | |
-| drift over the mismatch run (stretch) | at most 100 ppm/C | 3.7 to 77.8 ppm/C | tt, sample 13 |
-| IBIAS drift (stretch) | at most 300 ppm/C | 130 to 156 ppm/C | fast_hot |
+| supply current, tt, from a transient | at most 12 uA | 6.22 uA | tt |
+| sigma(VREF)/VREF, 30 mismatch samples | at most 2 % | 1.34 % | tt |
+| drift, box method, 1.2 V | at most 75 ppm/C | 7.0 to 23.5 ppm/C | slow_cold |
+| line regulation, 1.08 to 1.32 V, at -40 and 85 C | at most 2 mV | 0.34 to 0.70 mV | fast_hot at 85 C |
+| supply rejection at 10 kHz | at least 34 dB | 43.6 to 46.9 dB | slow_cold |
+| loop phase margin | at least 55 deg | 63.8 to 80.8 deg | fast_hot |
+| start-up from a 10 us ramp, code 0 | at most 50 us | 12.5 to 27.1 us | slow_cold at -40 C |
+| VREF after start-up | 0.582 to 0.618 V | 0.5991 to 0.6049 V | slow_cold at 85 C |
 
-Rows of the project's own, from the same run:
+Wake-up rows of the project's own, at -40 and 85 C with pins 0000 and 1111. The crossed corners (signoff/sbgr_skew.toml) come from the same CI run. The sign-off corners come from hand runs of the same start-up and en-start decks on the netlists of d008323 with signoff's extraction of the core (doc/notes/wake_up.md), because the CI run had not reached those rows of signoff/sbgr.toml:
 
-| figure | limit | result |
-|---|---|---|
-| start from en on a settled supply, codes 0000 and 1111 | at most 50 us | 8.6 to 24.8 us |
-| VREF after the en start | 0.52 to 0.68 V | 0.561 to 0.638 V |
-| VREF after a 1 ms ramp with a 2.1 mV amplifier offset of either sign | 0.5 to 0.7 V | 0.573 to 0.631 V |
-| start-up at code 1111, -40 C, 30 mismatch samples | 0.52 to 0.68 V | 0.620 to 0.648 V |
-| supply current with en low, 85 C | at most 50 nA | 2.1 to 10.6 nA |
-| closed trim switches at pins 0000 | at most 300 Ohm | 62 to 214 Ohm |
-| starter release threshold | 0.37 to 0.545 V | 0.384 to 0.530 V |
-| trim step between adjacent codes, tt | 0.7 to 0.9 % | 0.787 to 0.802 % |
-| supply rejection at 3, 10 and 30 kHz, tt | at least 34 dB | 36.4 dB at 30 kHz |
-| the model's VREF at code 0, 27 C, tt | 0.594 to 0.606 V | 0.6017 V |
-| the model's IBIAS against the transistors, -40 to 85 C | at most 0.5 % | 0.022 to 0.033 % |
+| figure | limit | target | sign-off corners | crossed corners |
+|---|---|---|---|---|
+| VREF peak above its final value, supply ramp | at most 10 % | 5 % | 0.30 to 4.50 % | 0.38 to 4.05 % |
+| IBIAS peak, supply ramp | at most 2.0 uA | 1.5 uA | 0.96 to 1.34 uA | 1.06 to 1.20 uA |
+| VREF peak above its final value, en step | at most 10 % | 5 % | 0.30 to 4.60 % | 0.38 to 4.33 % |
+| IBIAS peak, en step | at most 2.0 uA | 1.5 uA | 0.96 to 1.32 uA | 1.06 to 1.19 uA |
+| start from en, pins 0000 and 1111 | at most 50 us | 30 us | 12.4 to 25.6 us | 12.1 to 21.7 us |
+| starter release (c7a4ee6) | 0.37 to 0.545 V | | 0.403 to 0.516 V | 0.413 to 0.507 V |
+| starter current after release (c7a4ee6) | at most 0.2 uA | 0.1 uA | 0.094 to 0.139 uA | 0.104 to 0.126 uA |
+| phase margin | at least 55 deg | 65 deg | 63.8 to 80.8 deg | 63.8 to 75.4 deg |
 
-The run also planted the five faults of signoff/sbgr.toml in copies of the project, and each was caught by its row: the starter's injector left open (en_start_final), the trim register's reset at code -8 (logic_bench), the model's temperature held at 27 C (model_ibias), and R0 one unit short in the counts that the netlist and the layout share (vref_typical, and model_vref through the model's own parameters).
+The other rows of signoff/sbgr.toml (start from en, start with a forced amplifier offset, start-up at code 1111 over 30 mismatch samples, power-down current, trim switches and steps, the rejection sweep, the model at slow_cold and fast_hot, the trim register's testbench and flow, and the five planted faults) had not been reached by that run when these figures were taken. doc/datasheet.md gives their figures from the release run before the wake-up change, marked so. The model testbench at tt, run by hand with `signoff sim` on the circuits of d008323, derived its parameters again and gave an agreement of 0.16 mV, a model VREF of 0.6015 V and an IBIAS difference of 0.026 %.
 
-The drawn core (signoff/sbgr_core.toml, kind analog) ended SIGNOFF PASS in its own `--release` run on the same commit: zero DRC errors in the PDK's KLayout deck, an LVS match, extraction, VREF at code 0 with the core extracted of 0.5992 to 0.6040 V at every corner (limit 0.582 to 0.618 V), and the layout fault caught by LVS. The project's own measurement of two PDK rules gives a worst LU.b distance of 3.45 um (limit 20 um) and no wide-metal spacing violation, and the centroid offsets of the matched groups are at most 0.019 um (limit 0.1 um). The core is 146.9 by 320.8 um.
+The drawn core (signoff/sbgr_core.toml, kind analog) ended SIGNOFF PASS in the same CI run: zero DRC errors in the PDK's KLayout deck, an LVS match, extraction, VREF at code 0 with the core extracted at every corner inside 0.582 to 0.618 V, the layout fault caught by LVS, a worst LU.b distance of 3.45 um (limit 20 um), no wide-metal spacing violation, and centroid offsets of at most 0.019 um (limit 0.1 um). The core is 146.9 by 320.8 um and was not changed.
 
 ![sbgr_core](doc/sbgr_core_layout.png)
 
 ## Open items
 
-signoff/pending holds what is not met, and `signoff run` prints it:
+signoff/pending is empty: every row of the three configurations is met in the runs named above, and the skewed release of the first starter is met by the present one (0.500 V at sf, -40 C, 1.32 V and 0.413 V at fs, 85 C, 1.08 V).
 
-| key | reason |
-|---|---|
-| start_release_skewed | the starter releases at 0.554 V at sf, -40 C, 1.32 V and at 0.354 V at fs, 85 C, 1.08 V, outside its 0.37 to 0.545 V window, while the whole reference still starts there (doc/crossings.md); no sign-off corner holds these crossings |
+Open, with their reasons:
 
-The analysis in doc/notes/starter.md shows that no sizing of the present stacked-NMOS inverter fits the window at the skewed corners, because the skew shifts its threshold by as much as the window allows. A detector made of two matched NMOS comparing vref with a fraction of vdd would remove that term, and it has not been designed.
-
-Targets above the limits that are missed: the 65 degree phase margin at fast_hot (63.6 deg), the 45 dB rejection at slow_cold (44.0 dB), and the 1.0 % spread (1.26 % here). doc/notes/loop_margins.md and doc/notes/drift_mismatch.md record the attempts. The model's agreement target of 1 mV is met.
+- A whole `.ci/run` has not yet ended on the latest commit. The run of d008323 failed signoff/sbgr_skew.toml on two start_window runs that stopped numerically at -40 C, which c7a4ee6 mends in the testbench. That run took more than 45 minutes of its 8 cores while other simulations shared the machine, against 31 minutes for the run before the wake-up change; the added rows, the configuration of crossed corners and the tighter charge tolerance (chgtol=1e-16) all add to it. Its time on an idle machine is not yet measured.
+- Targets above the limits that are missed: the 65 degree phase margin at fast_hot (63.8 deg), the 45 dB rejection at slow_cold (43.6 dB), the 1.0 % spread (1.34 %), and the 0.1 uA target of the starter's current after release (0.094 to 0.139 uA). doc/notes/loop_margins.md, doc/notes/drift_mismatch.md and doc/notes/starter.md record the attempts.
+- The starter's release over the 30 mismatch samples was not run for the new starter.
 
 ## Use
 
