@@ -14,7 +14,7 @@ sbgr is a 0.600 V voltage reference with a 1.0 uA bias-current output for the AD
 
 ## Results
 
-The figures below come from the `.ci/run` of commit d008323 on a clean clone beside a read-only copy of shared, with an empty HOME, unless a row says otherwise. The rows ran with sbgr_core drawn and extracted (capacitance only) and the other three blocks as schematics, at the corners tt (1.2 V, 27 C), slow_cold (ss, wcs, 1.08 V, -40 C) and fast_hot (ff, bcs, 1.32 V, 85 C); signoff marks them "on the schematic". The mismatch rows ran 30 fixed-seed samples at tt. The range gives the least and greatest value over the corners and the temperatures and codes each row names. In that run two start_window runs of signoff/sbgr_skew.toml stopped with a timestep too small at -40 C. Commit c7a4ee6 starts that testbench's gate net 0.2 V below vdd, and the starter's release below comes from `signoff sim` of that testbench on c7a4ee6 at every corner of both configurations. The sign-off of signoff/sbgr.toml in that CI run had not finished when these figures were taken, so rows it had not reached are marked so.
+The figures below come from the `.ci/run` of commit d008323 on a clean clone beside a read-only copy of shared, with an empty HOME, unless a row says otherwise. The rows ran with sbgr_core drawn and extracted (capacitance only) and the other three blocks as schematics, at the corners tt (1.2 V, 27 C), slow_cold (ss, wcs, 1.08 V, -40 C) and fast_hot (ff, bcs, 1.32 V, 85 C); signoff marks them "on the schematic". The mismatch rows ran 30 fixed-seed samples at tt. The range gives the least and greatest value over the corners and the temperatures and codes each row names. In that run two start_window runs of signoff/sbgr_skew.toml stopped with a timestep too small at -40 C. Commit c7a4ee6 starts that testbench's gate net 0.2 V below vdd. The starter's release at the sign-off corners comes from `signoff sim` of that testbench on c7a4ee6, and `signoff run signoff/sbgr_skew.toml` on a clean clone of b761e72 (the same circuits and testbenches) then ended SIGNOFF PASS, which doc/crossings.md copies. The sign-off of signoff/sbgr.toml in that CI run had not finished when these figures were taken, so rows it had not reached are marked so.
 
 | figure | limit | result | worst case |
 |---|---|---|---|
@@ -30,7 +30,7 @@ The figures below come from the `.ci/run` of commit d008323 on a clean clone bes
 | start-up from a 10 us ramp, code 0 | at most 50 us | 12.5 to 27.1 us | slow_cold at -40 C |
 | VREF after start-up | 0.582 to 0.618 V | 0.5991 to 0.6049 V | slow_cold at 85 C |
 
-Wake-up rows of the project's own, at -40 and 85 C with pins 0000 and 1111. The crossed corners (signoff/sbgr_skew.toml) come from the same CI run. The sign-off corners come from hand runs of the same start-up and en-start decks on the netlists of d008323 with signoff's extraction of the core (doc/notes/wake_up.md), because the CI run had not reached those rows of signoff/sbgr.toml:
+Wake-up rows of the project's own, at -40 and 85 C with pins 0000 and 1111. The crossed corners come from the run of signoff/sbgr_skew.toml on b761e72, which gave the same figures as the CI run for every row that both ran. The sign-off corners come from hand runs of the same start-up and en-start decks on the netlists of d008323 with signoff's extraction of the core (doc/notes/wake_up.md), because the CI run had not reached those rows of signoff/sbgr.toml:
 
 | figure | limit | target | sign-off corners | crossed corners |
 |---|---|---|---|---|
@@ -39,8 +39,8 @@ Wake-up rows of the project's own, at -40 and 85 C with pins 0000 and 1111. The 
 | VREF peak above its final value, en step | at most 10 % | 5 % | 0.30 to 4.60 % | 0.38 to 4.33 % |
 | IBIAS peak, en step | at most 2.0 uA | 1.5 uA | 0.96 to 1.32 uA | 1.06 to 1.19 uA |
 | start from en, pins 0000 and 1111 | at most 50 us | 30 us | 12.4 to 25.6 us | 12.1 to 21.7 us |
-| starter release (c7a4ee6) | 0.37 to 0.545 V | | 0.403 to 0.516 V | 0.413 to 0.507 V |
-| starter current after release (c7a4ee6) | at most 0.2 uA | 0.1 uA | 0.094 to 0.139 uA | 0.104 to 0.126 uA |
+| starter release | 0.37 to 0.545 V | | 0.403 to 0.516 V | 0.413 to 0.507 V |
+| starter current after release | at most 0.2 uA | 0.1 uA | 0.094 to 0.139 uA | 0.104 to 0.126 uA |
 | phase margin | at least 55 deg | 65 deg | 63.8 to 80.8 deg | 63.8 to 75.4 deg |
 
 The other rows of signoff/sbgr.toml (start from en, start with a forced amplifier offset, start-up at code 1111 over 30 mismatch samples, power-down current, trim switches and steps, the rejection sweep, the model at slow_cold and fast_hot, the trim register's testbench and flow, and the five planted faults) had not been reached by that run when these figures were taken. doc/datasheet.md gives their figures from the release run before the wake-up change, marked so. The model testbench at tt, run by hand with `signoff sim` on the circuits of d008323, derived its parameters again and gave an agreement of 0.16 mV, a model VREF of 0.6015 V and an IBIAS difference of 0.026 %.
@@ -55,7 +55,7 @@ signoff/pending is empty: every row of the three configurations is met in the ru
 
 Open, with their reasons:
 
-- A whole `.ci/run` has not yet ended on the latest commit. The run of d008323 failed signoff/sbgr_skew.toml on two start_window runs that stopped numerically at -40 C, which c7a4ee6 mends in the testbench. That run took more than 45 minutes of its 8 cores while other simulations shared the machine, against 31 minutes for the run before the wake-up change; the added rows, the configuration of crossed corners and the tighter charge tolerance (chgtol=1e-16) all add to it. Its time on an idle machine is not yet measured.
+- A whole `.ci/run` has not yet ended on the latest commit. The run of d008323 failed signoff/sbgr_skew.toml on two start_window runs that stopped numerically at -40 C, which c7a4ee6 mends in the testbench; that configuration alone then passed on b761e72. That run took more than 45 minutes of its 8 cores while other simulations shared the machine, against 31 minutes for the run before the wake-up change; the added rows, the configuration of crossed corners and the tighter charge tolerance (chgtol=1e-16) all add to it. Its time on an idle machine is not yet measured.
 - Targets above the limits that are missed: the 65 degree phase margin at fast_hot (63.8 deg), the 45 dB rejection at slow_cold (43.6 dB), the 1.0 % spread (1.34 %), and the 0.1 uA target of the starter's current after release (0.094 to 0.139 uA). doc/notes/loop_margins.md, doc/notes/drift_mismatch.md and doc/notes/starter.md record the attempts.
 - The starter's release over the 30 mismatch samples was not run for the new starter.
 
