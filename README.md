@@ -30,20 +30,20 @@ The figures below come from the `.ci/run` of commit d008323 on a clean clone bes
 | start-up from a 10 us ramp, code 0 | at most 50 us | 12.5 to 27.1 us | slow_cold at -40 C |
 | VREF after start-up | 0.582 to 0.618 V | 0.5991 to 0.6049 V | slow_cold at 85 C |
 
-Wake-up rows of the project's own, at -40 and 85 C with pins 0000 and 1111. The crossed corners come from the run of signoff/sbgr_skew.toml on b761e72, which gave the same figures as the CI run for every row that both ran. The sign-off corners come from hand runs of the same start-up and en-start decks on the netlists of d008323 with signoff's extraction of the core (doc/notes/wake_up.md), because the CI run had not reached those rows of signoff/sbgr.toml:
+Wake-up rows of the project's own, at -40 and 85 C with pins 0000 and 1111. The sign-off corners come from the same CI run, and the crossed corners from the run of signoff/sbgr_skew.toml on b761e72, which gave the same figures as the CI run for every row that both ran:
 
 | figure | limit | target | sign-off corners | crossed corners |
 |---|---|---|---|---|
-| VREF peak above its final value, supply ramp | at most 10 % | 5 % | 0.30 to 4.50 % | 0.38 to 4.05 % |
+| VREF peak above its final value, supply ramp | at most 10 % | 5 % | 0.34 to 4.51 % | 0.38 to 4.05 % |
 | IBIAS peak, supply ramp | at most 2.0 uA | 1.5 uA | 0.96 to 1.34 uA | 1.06 to 1.20 uA |
-| VREF peak above its final value, en step | at most 10 % | 5 % | 0.30 to 4.60 % | 0.38 to 4.33 % |
+| VREF peak above its final value, en step | at most 10 % | 5 % | 0.27 to 4.62 % | 0.38 to 4.33 % |
 | IBIAS peak, en step | at most 2.0 uA | 1.5 uA | 0.96 to 1.32 uA | 1.06 to 1.19 uA |
-| start from en, pins 0000 and 1111 | at most 50 us | 30 us | 12.4 to 25.6 us | 12.1 to 21.7 us |
+| start from en, pins 0000 and 1111 | at most 50 us | 30 us | 12.4 to 25.7 us | 12.1 to 21.7 us |
 | starter release | 0.37 to 0.545 V | | 0.403 to 0.516 V | 0.413 to 0.507 V |
 | starter current after release | at most 0.2 uA | 0.1 uA | 0.094 to 0.139 uA | 0.104 to 0.126 uA |
 | phase margin | at least 55 deg | 65 deg | 63.8 to 80.8 deg | 63.8 to 75.4 deg |
 
-The other rows of signoff/sbgr.toml (start from en, start with a forced amplifier offset, start-up at code 1111 over 30 mismatch samples, power-down current, trim switches and steps, the rejection sweep, the model at slow_cold and fast_hot, the trim register's testbench and flow, and the five planted faults) had not been reached by that run when these figures were taken. doc/datasheet.md gives their figures from the release run before the wake-up change, marked so. The model testbench at tt, run by hand with `signoff sim` on the circuits of d008323, derived its parameters again and gave an agreement of 0.16 mV, a model VREF of 0.6015 V and an IBIAS difference of 0.026 %.
+The model testbench derived its parameters again in the same run and gave an agreement with the transistors of 0.15 to 0.19 mV (limit 3 mV), a model VREF of 0.6015 V at tt and an IBIAS difference of 0.025 to 0.033 % (limit 0.5 %). VREF after the en start was 0.561 to 0.638 V (0.52 to 0.68 V). The other rows of signoff/sbgr.toml (start with a forced amplifier offset, start-up at code 1111 over 30 mismatch samples, power-down current, trim switches and steps, the rejection sweep, the trim register's testbench and flow, and the five planted faults) had not been reported by that run when these figures were taken. doc/datasheet.md gives their figures from the release run before the wake-up change, marked so. A `signoff sim` of the start with a forced offset at slow_cold and -40 C on the same circuits ended at 0.578 and 0.629 V (0.5 to 0.7 V).
 
 The drawn core (signoff/sbgr_core.toml, kind analog) ended SIGNOFF PASS in the same CI run: zero DRC errors in the PDK's KLayout deck, an LVS match, extraction, VREF at code 0 with the core extracted at every corner inside 0.582 to 0.618 V, the layout fault caught by LVS, a worst LU.b distance of 3.45 um (limit 20 um), no wide-metal spacing violation, and centroid offsets of at most 0.019 um (limit 0.1 um). The core is 146.9 by 320.8 um and was not changed.
 

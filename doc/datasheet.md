@@ -51,7 +51,7 @@ VREF must be buffered before any resistive load. The ADC must not use VREF befor
 
 ## Electrical characteristics
 
-The figures come from three runs, named in the last column. A is the `.ci/run` of commit d008323 on a clean clone, whose sign-off of signoff/sbgr.toml had not reached every row when this table was written. B is `signoff sim` of the start_window testbench on commit c7a4ee6 and of the model testbench at tt on the circuits of d008323. C is the release run of commit 914429d, before the wake-up change; its rows have not been run again on the present circuits and are kept as a guide only. Hand runs are the runs of the start-up and en-start decks on the netlists of d008323 recorded in doc/notes/wake_up.md. In every run sbgr_core was drawn and extracted (capacitance only) and sbgr_amp, sbgr_start and sbgr_out were simulated as schematics. Least and greatest are taken over the corners tt (1.2 V, 27 C), slow_cold (ss, wcs, 1.08 V, -40 C) and fast_hot (ff, bcs, 1.32 V, 85 C) and over the temperatures or codes each row names. Typical is the tt figure. Transistors means the whole circuit with the core extracted, and model means the real-number model with parameters from block simulations in the same run.
+The figures come from three runs, named in the last column. A is the `.ci/run` of commit d008323 on a clean clone, whose sign-off of signoff/sbgr.toml had not reached every row when this table was written. B is `signoff sim` of the start_window testbench on commit c7a4ee6. C is the release run of commit 914429d, before the wake-up change; its rows have not been run again on the present circuits and are kept as a guide only. In every run sbgr_core was drawn and extracted (capacitance only) and sbgr_amp, sbgr_start and sbgr_out were simulated as schematics. Least and greatest are taken over the corners tt (1.2 V, 27 C), slow_cold (ss, wcs, 1.08 V, -40 C) and fast_hot (ff, bcs, 1.32 V, 85 C) and over the temperatures or codes each row names. Typical is the tt figure. Transistors means the whole circuit with the core extracted, and model means the real-number model with parameters from block simulations in the same run.
 
 | parameter | condition | least | typical | greatest | unit | limit | from |
 |---|---|---|---|---|---|---|---|
@@ -70,17 +70,17 @@ The figures come from three runs, named in the last column. A is the `.ci/run` o
 | loop phase margin | | 63.8 | 69.3 | 80.8 | deg | at least 55 | transistors, A |
 | loop unity-gain frequency | | 58.7 | 63.9 | 75.3 | kHz | | transistors, A |
 | start-up time | 10 us ramp, from vdd at 1.08 V to VREF within 1 %, at -40 and 85 C | 12.5 | 16.9 to 18.2 | 27.1 | us | at most 50 | transistors, A |
-| VREF peak above its final value | 10 us ramp and en step, pins 0000 and 1111, at -40 and 85 C, and at the five crossed corners | 0.3 | | 4.6 | % | at most 10 | transistors, A and hand runs |
-| IBIAS peak | as above | 0.96 | | 1.34 | uA | at most 2.0 | transistors, A and hand runs |
-| start time from en | settled supply, codes -8 and +7, at -40 and 85 C | 12.4 | | 25.6 | us | at most 50 | transistors, hand runs |
+| VREF peak above its final value | 10 us ramp and en step, pins 0000 and 1111, at -40 and 85 C, and at the five crossed corners | 0.27 | | 4.62 | % | at most 10 | transistors, A |
+| IBIAS peak | as above | 0.96 | | 1.34 | uA | at most 2.0 | transistors, A |
+| start time from en | settled supply, codes -8 and +7, at -40 and 85 C | 12.4 | 16.1 to 20.6 | 25.7 | us | at most 50 | transistors, A |
 | starter release | VREF of the core when the injector lets go, at -40 and 85 C, 1.08 and 1.32 V | 0.403 | 0.407 to 0.508 | 0.516 | V | 0.37 to 0.545 | transistors, B |
 | starter current after release | at VREF = 0.6 V | 0.094 | 0.105 to 0.123 | 0.139 | uA | at most 0.2 | transistors, B |
 | trim step | adjacent codes, tt | 0.787 | | 0.802 | % of VREF0 | 0.7 to 0.9 | transistors, C |
 | trim reach | codes -8 and +7, tt | -6.34 | | +5.53 | % of VREF0 | | transistors, C |
 | closed trim switches | pins 0000, at -40 and 85 C, 1.08 and 1.32 V | 62 | 72 to 173 | 214 | Ohm | at most 300 | transistors, C |
-| model VREF | code 0, 1.2 V, 27 C | | 0.6015 | | V | 0.594 to 0.606 at tt | model, B |
-| model VREF against transistors | largest difference, -40 to 85 C, 1.2 V, code 0 | | 0.16 | | mV | at most 3 | model and transistors, B (tt only) |
-| model IBIAS against transistors | largest difference, -40 to 85 C, 1.2 V | | 0.026 | | % | at most 0.5 | model and transistors, B (tt only) |
+| model VREF | code 0, 1.2 V, 27 C | | 0.6015 | | V | 0.594 to 0.606 at tt | model, A |
+| model VREF against transistors | largest difference, -40 to 85 C, 1.2 V, code 0 | 0.15 | 0.16 | 0.19 | mV | at most 3 | model and transistors, A |
+| model IBIAS against transistors | largest difference, -40 to 85 C, 1.2 V | 0.025 | 0.026 | 0.033 | % | at most 0.5 | model and transistors, A |
 
 ## Typical curves
 
