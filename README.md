@@ -43,7 +43,7 @@ Wake-up rows of the project's own, at -40 and 85 C with pins 0000 and 1111. The 
 | starter current after release | at most 0.2 uA | 0.1 uA | 0.094 to 0.139 uA | 0.104 to 0.126 uA |
 | phase margin | at least 55 deg | 65 deg | 63.8 to 80.8 deg | 63.8 to 75.4 deg |
 
-The model testbench derived its parameters again in the same run and gave an agreement with the transistors of 0.15 to 0.19 mV (limit 3 mV), a model VREF of 0.6015 V at tt and an IBIAS difference of 0.025 to 0.033 % (limit 0.5 %). VREF after the en start was 0.561 to 0.638 V (0.52 to 0.68 V). The other rows of signoff/sbgr.toml (start with a forced amplifier offset, start-up at code 1111 over 30 mismatch samples, power-down current, trim switches and steps, the rejection sweep, the trim register's testbench and flow, and the five planted faults) had not been reported by that run when these figures were taken. doc/datasheet.md gives their figures from the release run before the wake-up change, marked so. A `signoff sim` of the start with a forced offset at slow_cold and -40 C on the same circuits ended at 0.578 and 0.629 V (0.5 to 0.7 V).
+The model testbench derived its parameters again in the same run and gave an agreement with the transistors of 0.15 to 0.19 mV (limit 3 mV), a model VREF of 0.6015 V at tt and an IBIAS difference of 0.025 to 0.033 % (limit 0.5 %). VREF after the en start was 0.561 to 0.638 V (0.52 to 0.68 V). VREF after a 1 ms ramp with a 2.1 mV amplifier offset of either sign was 0.573 to 0.630 V (0.5 to 0.7 V), the start-up at code 1111 and -40 C over the 30 mismatch samples ended at 0.621 to 0.650 V (0.52 to 0.68 V), the supply current with en low at 85 C was 2.5 to 15.7 nA (at most 50 nA), and the closed trim switches 62 to 214 Ohm (at most 300 Ohm). The trim steps, the rejection sweep, the trim register's testbench and flow and the five planted faults had not been reported by that run when these figures were taken; doc/datasheet.md gives their figures from the release run before the wake-up change, marked so. The same run's start_window testbench, before c7a4ee6, gave a release of 0.401 to 0.513 V in 11 of its 12 runs.
 
 The drawn core (signoff/sbgr_core.toml, kind analog) ended SIGNOFF PASS in the same CI run: zero DRC errors in the PDK's KLayout deck, an LVS match, extraction, VREF at code 0 with the core extracted at every corner inside 0.582 to 0.618 V, the layout fault caught by LVS, a worst LU.b distance of 3.45 um (limit 20 um), no wide-metal spacing violation, and centroid offsets of at most 0.019 um (limit 0.1 um). The core is 146.9 by 320.8 um and was not changed.
 

@@ -58,7 +58,7 @@ The figures come from three runs, named in the last column. A is the `.ci/run` o
 | VREF | code 0, each corner at its own supply and temperature | 0.5990 | 0.6015 | 0.6038 | V | 0.582 to 0.618; 0.594 to 0.606 at tt | transistors, A |
 | IBIAS | into the NMOS diode load, 1.2 V, -40 to 85 C | 0.931 | 1.028 | 1.146 | uA | 0.95 to 1.05 at tt, 27 C | transistors, A |
 | supply current | 1.2 V, 27 C, bias output loaded | | 6.22 | | uA | at most 12 | transistors, A |
-| supply current, en low | 85 C | 0.0021 | 0.0043 | 0.0106 | uA | at most 0.05 | transistors, C |
+| supply current, en low | 85 C | 0.0025 | 0.0055 | 0.0157 | uA | at most 0.05 | transistors, A |
 | VREF spread, sigma/mean | 30 mismatch samples, tt | | 1.34 | | % | at most 2 | transistors, A |
 | VREF drift, box method | -40 to 85 C, 1.2 V | 7.0 | 7.0 | 23.5 | ppm/C | at most 75 | transistors, A |
 | VREF drift over mismatch | 30 samples, tt | 3.7 | | 77.8 | ppm/C | at most 100 (stretch) | transistors, C |
@@ -77,7 +77,7 @@ The figures come from three runs, named in the last column. A is the `.ci/run` o
 | starter current after release | at VREF = 0.6 V | 0.094 | 0.105 to 0.123 | 0.139 | uA | at most 0.2 | transistors, B |
 | trim step | adjacent codes, tt | 0.787 | | 0.802 | % of VREF0 | 0.7 to 0.9 | transistors, C |
 | trim reach | codes -8 and +7, tt | -6.34 | | +5.53 | % of VREF0 | | transistors, C |
-| closed trim switches | pins 0000, at -40 and 85 C, 1.08 and 1.32 V | 62 | 72 to 173 | 214 | Ohm | at most 300 | transistors, C |
+| closed trim switches | pins 0000, at -40 and 85 C, 1.08 and 1.32 V | 62 | 72 to 173 | 214 | Ohm | at most 300 | transistors, A |
 | model VREF | code 0, 1.2 V, 27 C | | 0.6015 | | V | 0.594 to 0.606 at tt | model, A |
 | model VREF against transistors | largest difference, -40 to 85 C, 1.2 V, code 0 | 0.15 | 0.16 | 0.19 | mV | at most 3 | model and transistors, A |
 | model IBIAS against transistors | largest difference, -40 to 85 C, 1.2 V | 0.025 | 0.026 | 0.033 | % | at most 0.5 | model and transistors, A |
