@@ -22,7 +22,7 @@ The figures below come from the `.ci/run` of commit d008323 on a clean clone bes
 | VREF at code 0, every corner | 0.582 to 0.618 V | 0.5990 to 0.6038 V | slow_cold |
 | IBIAS, tt | 0.95 to 1.05 uA | 1.028 uA | tt |
 | supply current, tt, from a transient | at most 12 uA | 6.22 uA | tt |
-| sigma(VREF)/VREF, 30 mismatch samples | at most 2 % | 1.34 % | tt |
+| sigma(VREF)/VREF, 30 mismatch samples | at most 2 % | 1.36 % | tt |
 | drift, box method, 1.2 V | at most 75 ppm/C | 7.0 to 23.5 ppm/C | slow_cold |
 | line regulation, 1.08 to 1.32 V, at -40 and 85 C | at most 2 mV | 0.34 to 0.70 mV | fast_hot at 85 C |
 | supply rejection at 10 kHz | at least 34 dB | 43.6 to 46.9 dB | slow_cold |
@@ -43,7 +43,7 @@ Wake-up rows of the project's own, at -40 and 85 C with pins 0000 and 1111. The 
 | starter current after release | at most 0.2 uA | 0.1 uA | 0.094 to 0.139 uA | 0.104 to 0.126 uA |
 | phase margin | at least 55 deg | 65 deg | 63.8 to 80.8 deg | 63.8 to 75.4 deg |
 
-The model testbench derived its parameters again in the same run and gave an agreement with the transistors of 0.15 to 0.19 mV (limit 3 mV), a model VREF of 0.6015 V at tt and an IBIAS difference of 0.025 to 0.033 % (limit 0.5 %). VREF after the en start was 0.561 to 0.638 V (0.52 to 0.68 V). VREF after a 1 ms ramp with a 2.1 mV amplifier offset of either sign was 0.573 to 0.630 V (0.5 to 0.7 V), the start-up at code 1111 and -40 C over the 30 mismatch samples ended at 0.621 to 0.650 V (0.52 to 0.68 V), the supply current with en low at 85 C was 2.5 to 15.7 nA (at most 50 nA), and the closed trim switches 62 to 214 Ohm (at most 300 Ohm). The trim steps, the rejection sweep, the trim register's testbench and flow and the five planted faults had not been reported by that run when these figures were taken; doc/datasheet.md gives their figures from the release run before the wake-up change, marked so. The same run's start_window testbench, before c7a4ee6, gave a release of 0.401 to 0.513 V in 11 of its 12 runs.
+The model testbench derived its parameters again in the same run and gave an agreement with the transistors of 0.15 to 0.19 mV (limit 3 mV), a model VREF of 0.6015 V at tt and an IBIAS difference of 0.025 to 0.033 % (limit 0.5 %). VREF after the en start was 0.561 to 0.638 V (0.52 to 0.68 V). VREF after a 1 ms ramp with a 2.1 mV amplifier offset of either sign was 0.573 to 0.630 V (0.5 to 0.7 V), the start-up at code 1111 and -40 C over the 30 mismatch samples ended at 0.621 to 0.650 V (0.52 to 0.68 V), the supply current with en low at 85 C was 2.5 to 15.7 nA (at most 50 nA), and the closed trim switches 62 to 214 Ohm (at most 300 Ohm). The trim steps were 0.787 to 0.802 % (0.7 to 0.9 %), the least rejection at 3, 10 and 30 kHz 36.8 dB (at least 34 dB), and the trim register's testbench, reset test, slack (0.425 and 0.148 ns) and violations (0) met their rows. The five planted faults had not been reported by that run when these figures were taken. That run's signoff/sbgr.toml specification check passed 32 of its 33 items; the one left is start_release, whose run at fast_hot, -40 C, 1.08 V stopped numerically before c7a4ee6. The same run's start_window testbench, before c7a4ee6, gave a release of 0.401 to 0.513 V in 11 of its 12 runs.
 
 The drawn core (signoff/sbgr_core.toml, kind analog) ended SIGNOFF PASS in the same CI run: zero DRC errors in the PDK's KLayout deck, an LVS match, extraction, VREF at code 0 with the core extracted at every corner inside 0.582 to 0.618 V, the layout fault caught by LVS, a worst LU.b distance of 3.45 um (limit 20 um), no wide-metal spacing violation, and centroid offsets of at most 0.019 um (limit 0.1 um). The core is 146.9 by 320.8 um and was not changed.
 
@@ -56,8 +56,9 @@ signoff/pending is empty: every row of the three configurations is met in the ru
 Open, with their reasons:
 
 - A whole `.ci/run` has not yet ended on the latest commit. The run of d008323 failed signoff/sbgr_skew.toml on two start_window runs that stopped numerically at -40 C, which c7a4ee6 mends in the testbench; that configuration alone then passed on b761e72. That run took more than 45 minutes of its 8 cores while other simulations shared the machine, against 31 minutes for the run before the wake-up change; the added rows, the configuration of crossed corners and the tighter charge tolerance (chgtol=1e-16) all add to it. Its time on an idle machine is not yet measured.
-- Targets above the limits that are missed: the 65 degree phase margin at fast_hot (63.8 deg), the 45 dB rejection at slow_cold (43.6 dB), the 1.0 % spread (1.34 %), and the 0.1 uA target of the starter's current after release (0.094 to 0.139 uA). doc/notes/loop_margins.md, doc/notes/drift_mismatch.md and doc/notes/starter.md record the attempts.
+- Targets above the limits that are missed: the 65 degree phase margin at fast_hot (63.8 deg), the 45 dB rejection at slow_cold (43.6 dB), the 1.0 % spread (1.36 %), and the 0.1 uA target of the starter's current after release (0.094 to 0.139 uA). doc/notes/loop_margins.md, doc/notes/drift_mismatch.md and doc/notes/starter.md record the attempts.
 - The starter's release over the 30 mismatch samples was not run for the new starter.
+- In the same CI run the drift testbench of mismatch sample 20 stopped with a timestep too small at 10 us of its power-up, so the stretch row drift_mismatch has no figure there; it gates nothing, and its other 29 samples and the three corners ran.
 
 ## Use
 

@@ -59,13 +59,13 @@ The figures come from three runs, named in the last column. A is the `.ci/run` o
 | IBIAS | into the NMOS diode load, 1.2 V, -40 to 85 C | 0.931 | 1.028 | 1.146 | uA | 0.95 to 1.05 at tt, 27 C | transistors, A |
 | supply current | 1.2 V, 27 C, bias output loaded | | 6.22 | | uA | at most 12 | transistors, A |
 | supply current, en low | 85 C | 0.0025 | 0.0055 | 0.0157 | uA | at most 0.05 | transistors, A |
-| VREF spread, sigma/mean | 30 mismatch samples, tt | | 1.34 | | % | at most 2 | transistors, A |
+| VREF spread, sigma/mean | 30 mismatch samples, tt | | 1.36 | | % | at most 2 | transistors, A |
 | VREF drift, box method | -40 to 85 C, 1.2 V | 7.0 | 7.0 | 23.5 | ppm/C | at most 75 | transistors, A |
 | VREF drift over mismatch | 30 samples, tt | 3.7 | | 77.8 | ppm/C | at most 100 (stretch) | transistors, C |
 | IBIAS drift, box method | -40 to 85 C, 1.2 V | 130 | 147 | 160 | ppm/C | at most 300 (stretch) | transistors, A |
 | line regulation | 1.08 to 1.32 V, at -40 and 85 C | 0.34 | 0.37 to 0.63 | 0.70 | mV | at most 2 | transistors, A |
 | supply rejection | 10 kHz | 43.6 | 46.0 | 46.9 | dB | at least 34 | transistors, A |
-| supply rejection | 3, 10 and 30 kHz, worst | | 36.4 | | dB | at least 34 | transistors, C |
+| supply rejection | 3, 10 and 30 kHz, worst | | 36.8 | | dB | at least 34 | transistors, A |
 | supply rejection | 100 kHz, 300 kHz, 1 MHz | | 28.7, 27.0, 28.6 | | dB | | transistors, C |
 | loop phase margin | | 63.8 | 69.3 | 80.8 | deg | at least 55 | transistors, A |
 | loop unity-gain frequency | | 58.7 | 63.9 | 75.3 | kHz | | transistors, A |
@@ -75,7 +75,7 @@ The figures come from three runs, named in the last column. A is the `.ci/run` o
 | start time from en | settled supply, codes -8 and +7, at -40 and 85 C | 12.4 | 16.1 to 20.6 | 25.7 | us | at most 50 | transistors, A |
 | starter release | VREF of the core when the injector lets go, at -40 and 85 C, 1.08 and 1.32 V | 0.403 | 0.407 to 0.508 | 0.516 | V | 0.37 to 0.545 | transistors, B |
 | starter current after release | at VREF = 0.6 V | 0.094 | 0.105 to 0.123 | 0.139 | uA | at most 0.2 | transistors, B |
-| trim step | adjacent codes, tt | 0.787 | | 0.802 | % of VREF0 | 0.7 to 0.9 | transistors, C |
+| trim step | adjacent codes, tt | 0.787 | | 0.802 | % of VREF0 | 0.7 to 0.9 | transistors, A |
 | trim reach | codes -8 and +7, tt | -6.34 | | +5.53 | % of VREF0 | | transistors, C |
 | closed trim switches | pins 0000, at -40 and 85 C, 1.08 and 1.32 V | 62 | 72 to 173 | 214 | Ohm | at most 300 | transistors, A |
 | model VREF | code 0, 1.2 V, 27 C | | 0.6015 | | V | 0.594 to 0.606 at tt | model, A |
