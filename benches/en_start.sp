@@ -5,9 +5,9 @@ sbgr start from en on a settled supply
 vsup vs 0 {vdd}
 ven enp 0 pwl(0 0 {edge_start} 0 {edge_start+edge_time} {vdd})
 vstart tstart 0 {edge_start}
-* tighter charge and current tolerances carry the bipolars' thermal nodes through the
-* first microseconds at near-zero current, where the default ones stop with a timestep too small
-.option chgtol=1e-16 abstol=1e-14
+* a tighter current tolerance, beside the configuration's chgtol, carries the bipolars' thermal
+* nodes through the first microseconds at near-zero current, where they stall with a timestep too small
+.option abstol=1e-14
 
 .control
 set num_threads=1

@@ -7,9 +7,9 @@ sbgr start-up from a 10 us supply ramp
 vstart tstart 0 {ramp_start+ramp_time*min(1, 1.08/vdd)}
 vsup vs 0 pwl(0 0 {ramp_start} 0 {ramp_start+ramp_time} {vdd})
 een enp 0 vdd 0 1
-* tighter charge and current tolerances carry the bipolars' thermal nodes through the
-* first microseconds at near-zero current, where the default ones stop with a timestep too small
-.option chgtol=1e-16 abstol=1e-14
+* a tighter current tolerance, beside the configuration's chgtol, carries the bipolars' thermal
+* nodes through the first microseconds at near-zero current, where they stall with a timestep too small
+.option abstol=1e-14
 
 .control
 set num_threads=1
