@@ -8,7 +8,7 @@ UNITS = 125
 
 
 def read_codes(path):
-    table = np.array(read_rows(path, 3, "code, VREF at the end, VREF 10 us earlier"))
+    table = np.array(read_rows(path, 3, "code, VREF at the end of its hold, VREF earlier in the hold"))
     codes = table[:, 0]
     if sorted(codes) != list(CODES):
         raise MeasureError(f"{path.name}: the codes are not -8 to 7, each once")

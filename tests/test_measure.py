@@ -840,11 +840,12 @@ def test_trim_falling_transfer_reads_negative(tmp_path):
     assert result["reach_low_pct"] == pytest.approx(6.4, abs=1e-4)
 
 
-def test_trim_settling_takes_the_largest_change(tmp_path):
+@pytest.mark.parametrize("low_code, high_code", [(30e-6, -50e-6), (-50e-6, 30e-6)])
+def test_trim_settling_takes_the_largest_change(tmp_path, low_code, high_code):
     vref = 0.6 + 4.8e-3 * CODES
     earlier = vref.copy()
-    earlier[3] += 30e-6
-    earlier[12] -= 50e-6
+    earlier[3] += low_code
+    earlier[12] += high_code
     write_trim(tmp_path, vref, earlier)
     assert figures("trim", tmp_path)["settling_uv"] == pytest.approx(50, abs=1)
 
