@@ -18,21 +18,23 @@ vsense xn xo dc 0
 
 .control
 set num_threads=1
+shell rm -f loop_phase.tones
 
 * tones in a transient rather than an ac analysis, because newton on the extracted core
-* lands on nan in the bipolars' thermal nodes at some corners even from a settled seed
+* lands on nan in the bipolars' thermal nodes at some corners even from a settled seed.
+* Tones up to 350 khz take 50 ns steps: at 60 ns the integration's frequency error
+* moves a crossing near 100 khz by more than the fit resolves.
 save v(xo) v(gate) i(vprobe) i(vsense)
 let stop = tone_end + 1u
-tran 40n $&stop 0 40n
+tran 50n $&stop 0 50n
 linearize v(xo) v(gate) i(vprobe) i(vsense)
-wrdata loop.dat v(xo) v(gate) i(vprobe) i(vsense)
-shell rm -f loop.tones
-echo "$&f1 $&v1 $&i1" >> loop.tones
-echo "$&f2 $&v2 $&i2" >> loop.tones
-echo "$&f3 $&v3 $&i3" >> loop.tones
-echo "$&f4 $&v4 $&i4" >> loop.tones
-echo "$&f5 $&v5 $&i5" >> loop.tones
-echo "$&f6 $&v6 $&i6" >> loop.tones
-echo "$&f7 $&v7 $&i7" >> loop.tones
+wrdata loop_phase.dat v(xo) v(gate) i(vprobe) i(vsense)
+echo "$&f1 $&v1 $&i1" >> loop_phase.tones
+echo "$&f2 $&v2 $&i2" >> loop_phase.tones
+echo "$&f3 $&v3 $&i3" >> loop_phase.tones
+echo "$&f4 $&v4 $&i4" >> loop_phase.tones
+echo "$&f5 $&v5 $&i5" >> loop_phase.tones
+echo "$&f6 $&v6 $&i6" >> loop_phase.tones
+echo "$&f7 $&v7 $&i7" >> loop_phase.tones
 .endc
 .end

@@ -4,11 +4,13 @@ from . import MeasureError
 from .tone import phasor
 from .wrdata import read_wrdata, require_increasing
 
-PERIODS = 3
+# one transient a group, each with the time step its tones need
+GROUPS = ("phase",)
+PERIODS = 2
 
 
 def window_phasor(time, values, start, frequency):
-    # the first period of each tone settles, the other two are fitted
+    # the first period of each tone settles, the rest is fitted
     begin, end = start + 1 / frequency, start + PERIODS / frequency
     samples = np.count_nonzero((time >= begin) & (time <= end))
     if samples < 40 * (PERIODS - 1):
@@ -61,19 +63,19 @@ def read_tones(path):
         except ValueError:
             raise MeasureError(f"{path.name} line {number}: expected frequency, voltage start, current start")
     tones = np.array(rows)
-    if len(tones) < 2:
-        raise MeasureError(f"{path.name}: {len(tones)} tones, at least 2 needed")
+    if len(tones) < 1:
+        raise MeasureError(f"{path.name}: no tones")
     if not np.isfinite(tones).all() or (tones[:, 0] <= 0).any():
         raise MeasureError(f"{path.name}: frequencies must be positive and finite")
     require_increasing(tones[:, 0], path)
     return tones
 
 
-def tone_gains(folder):
-    path = folder / "loop.dat"
+def group_gains(folder, group):
+    path = folder / f"loop_{group}.dat"
     time, (v_xo, v_xi, i_probe, i_inject) = read_wrdata(path, 4)
     require_increasing(time, path)
-    tones = read_tones(folder / "loop.tones")
+    tones = read_tones(folder / f"loop_{group}.tones")
     for frequency, v_start, i_start in tones:
         for start in (v_start, i_start):
             if start < time[0] or start + PERIODS / frequency > time[-1]:
@@ -88,11 +90,27 @@ def tone_gains(folder):
         xo.append(window_phasor(time, v_xo, v_start, frequency) / injected)
         xi.append(window_phasor(time, v_xi, v_start, frequency) / injected)
         probe.append(window_phasor(time, i_probe, i_start, frequency) / current)
+    return tones[:, 0], loop_gain(np.array(xo), np.array(xi), np.array(probe))
 
-    t = loop_gain(np.array(xo), np.array(xi), np.array(probe))
+
+def tone_gains(folder):
+    frequencies, gains = [], []
+    for group in GROUPS:
+        frequency, t = group_gains(folder, group)
+        frequencies.append(frequency)
+        gains.append(t)
+    frequency = np.concatenate(frequencies)
+    t = np.concatenate(gains)
+
+    order = np.argsort(frequency, kind="stable")
+    frequency, t = frequency[order], t[order]
+    if len(frequency) < 2:
+        raise MeasureError(f"{len(frequency)} tones, at least 2 needed")
+    if not (np.diff(frequency) > 0).all():
+        raise MeasureError("two groups share a tone frequency")
     if not np.isfinite(t).all():
         raise MeasureError("T is not finite at every tone")
-    return tones[:, 0], t
+    return frequency, t
 
 
 def measure(folder):

@@ -50,7 +50,7 @@ def complete_run(tmp_path_factory):
     for corner, slope in zip(CORNERS, (1e-6, 2e-6, -1e-6)):
         write_drift(bench(run, "drift", f"{corner}_vdd_1.2"), slope)
         write_psrr(bench(run, "psrr", corner), *tone_run(45.0))
-        write_loop(bench(run, "loop", corner), TONES, two_pole(np.array(TONES), 1000, 150, 250e3), step=40e-9)
+        write_loop(bench(run, "loop", corner), TONES, two_pole(np.array(TONES), 1000, 150, 250e3), step=50e-9)
         for temperature in (-40, 85):
             folder = bench(run, "line", f"{corner}_temp_{temperature}")
             write_wrdata(folder / "line.dat", SUPPLIES, 0.6 + 5e-3 * (SUPPLIES - 1.2))
@@ -125,7 +125,7 @@ def missing_sample(run):
 
 
 def missing_loop_tones(run):
-    (run / "spec" / "loop" / "fast_hot" / "loop.tones").unlink()
+    (run / "spec" / "loop" / "fast_hot" / "loop_phase.tones").unlink()
 
 
 def garbled_line(run):

@@ -6,6 +6,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from measure import MeasureError, loop
+
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 
@@ -293,7 +295,7 @@ def two_pole_margin(dc_gain, pole_1, pole_2):
     return margin, ugf
 
 
-def write_loop(folder, tones, t, scale=1.0, step=20e-9):
+def write_loop(folder, tones, t, scale=1.0, step=20e-9, group="phase", periods=2):
     # the tones of the testbench as they would come out of a probe between a
     # transconductance g = T (yo + yi) loaded by yo and a far side yi
     tones = np.array(tones)
@@ -304,17 +306,19 @@ def write_loop(folder, tones, t, scale=1.0, step=20e-9):
     v_xi = y_out / (y_out + g + y_in)
     i_probe = -y_in / (g + y_out + y_in)
 
-    v_starts = 100e-6 + np.concatenate(([0], np.cumsum(3 / tones[:-1])))
-    i_starts = v_starts[-1] + 3 / tones[-1] + v_starts - v_starts[0]
-    end = i_starts[-1] + 3 / tones[-1] + 1e-6
-    time = np.arange(0, end, step)
+    v_starts = 60e-6 + np.concatenate(([0], np.cumsum(periods / tones[:-1])))
+    i_starts = v_starts[-1] + periods / tones[-1] + v_starts - v_starts[0]
+    end = i_starts[-1] + periods / tones[-1] + 1e-6
+    # the responses below step at each burst's edges, which a circuit's never do, so no
+    # sample may fall on an edge
+    time = np.arange(0, end, step) + step / 3
     v_xo_wave = np.full(len(time), 0.7)
     v_xi_wave = np.full(len(time), 0.7)
     i_probe_wave = np.full(len(time), 1e-7)
     i_inject_wave = np.zeros(len(time))
     for k, frequency in enumerate(tones):
         for start, amplitude in ((v_starts[k], 1e-3), (i_starts[k], 1e-9)):
-            inside = (time >= start) & (time < start + 3 / frequency)
+            inside = (time >= start) & (time < start + periods / frequency)
             wave = np.exp(2j * np.pi * frequency * (time[inside] - start))
             if amplitude == 1e-3:
                 # sin(x) is the real part of -j e^(jx)
@@ -323,8 +327,8 @@ def write_loop(folder, tones, t, scale=1.0, step=20e-9):
             else:
                 i_probe_wave[inside] += amplitude * scale * np.real(-1j * i_probe[k] * wave)
                 i_inject_wave[inside] += amplitude * np.real(-1j * wave)
-    write_wrdata(folder / "loop.dat", time, v_xo_wave, v_xi_wave, i_probe_wave, i_inject_wave)
-    (folder / "loop.tones").write_text("".join(
+    write_wrdata(folder / f"loop_{group}.dat", time, v_xo_wave, v_xi_wave, i_probe_wave, i_inject_wave)
+    (folder / f"loop_{group}.tones").write_text("".join(
         f"{f:g} {v:.9g} {i:.9g}\n" for f, v, i in zip(tones, v_starts, i_starts)))
 
 
@@ -379,6 +383,43 @@ def test_loop_two_stage_through_ngspice(tmp_path):
     assert result["ugf_khz"] == pytest.approx(ugf / 1e3, rel=0.02)
 
 
+@pytest.mark.parametrize("split", [3, 5])
+def test_loop_groups_give_the_tones_of_one_transient(tmp_path, monkeypatch, split):
+    # the lower tones in one transient and the upper ones in another, each at its own step,
+    # listed in both orders of the groups
+    t = two_pole(np.array(TONES), 1000, 150, 250e3)
+    write_loop(tmp_path, TONES, t, step=40e-9)
+    alone = loop.measure(tmp_path)
+
+    write_loop(tmp_path, TONES[:split], t[:split], step=100e-9, group="low")
+    write_loop(tmp_path, TONES[split:], t[split:], step=20e-9, group="high")
+    for groups in (("low", "high"), ("high", "low")):
+        monkeypatch.setattr(loop, "GROUPS", groups)
+        frequency, gains = loop.tone_gains(tmp_path)
+        assert list(frequency) == TONES
+        assert np.abs(gains / t - 1).max() < 1e-3
+        assert loop.measure(tmp_path) == pytest.approx(alone, abs=1e-3)
+
+
+def loop_shared_tone(folder):
+    t = two_pole(np.array(TONES), 1000, 150, 250e3)
+    write_loop(folder, TONES[:4], t[:4], group="low")
+    write_loop(folder, TONES[3:], t[3:], group="high")
+
+
+def loop_missing_group(folder):
+    t = two_pole(np.array(TONES), 1000, 150, 250e3)
+    write_loop(folder, TONES[:4], t[:4], group="low")
+
+
+@pytest.mark.parametrize("damage", [loop_shared_tone, loop_missing_group])
+def test_loop_groups_refused(tmp_path, monkeypatch, damage):
+    monkeypatch.setattr(loop, "GROUPS", ("low", "high"))
+    damage(tmp_path)
+    with pytest.raises((MeasureError, OSError)):
+        loop.measure(tmp_path)
+
+
 def loop_never_crosses(folder):
     write_loop(folder, TONES, two_pole(np.array(TONES), 1e5, 150, 10e6))
 
@@ -392,44 +433,49 @@ def loop_positive_feedback(folder):
 
 
 def loop_tone_outside(folder):
-    lines = (folder / "loop.tones").read_text().splitlines()
+    lines = (folder / "loop_phase.tones").read_text().splitlines()
     f, v, i = lines[-1].split()
     lines[-1] = f"{f} {v} {float(i) + 1e-4:.9g}"
-    (folder / "loop.tones").write_text("\n".join(lines) + "\n")
+    (folder / "loop_phase.tones").write_text("\n".join(lines) + "\n")
 
 
 def loop_tones_unsorted(folder):
-    lines = (folder / "loop.tones").read_text().splitlines()
+    lines = (folder / "loop_phase.tones").read_text().splitlines()
     lines[0], lines[1] = lines[1], lines[0]
-    (folder / "loop.tones").write_text("\n".join(lines) + "\n")
+    (folder / "loop_phase.tones").write_text("\n".join(lines) + "\n")
 
 
 def loop_missing_tones(folder):
-    (folder / "loop.tones").unlink()
+    (folder / "loop_phase.tones").unlink()
 
 
 def loop_garbled_tones(folder):
-    (folder / "loop.tones").write_text("25000 1e-4\n40000 2e-4 3e-4\n")
+    (folder / "loop_phase.tones").write_text("25000 1e-4\n40000 2e-4 3e-4\n")
 
 
 def loop_missing_data(folder):
-    (folder / "loop.dat").unlink()
+    (folder / "loop_phase.dat").unlink()
 
 
 def loop_garbled_data(folder):
-    text = (folder / "loop.dat").read_text()
-    (folder / "loop.dat").write_text(text[: len(text) // 2])
+    text = (folder / "loop_phase.dat").read_text()
+    (folder / "loop_phase.dat").write_text(text[: len(text) // 2])
+
+
+def loop_coarse(folder):
+    # 80 ns leaves 36 samples in a period of the 350 kHz tone
+    write_loop(folder, TONES, two_pole(np.array(TONES), 1000, 150, 250e3), step=80e-9)
 
 
 def loop_no_current(folder):
-    data = np.loadtxt(folder / "loop.dat")
-    write_wrdata(folder / "loop.dat", data[:, 0], data[:, 1], data[:, 3], data[:, 5], np.zeros(len(data)))
+    data = np.loadtxt(folder / "loop_phase.dat")
+    write_wrdata(folder / "loop_phase.dat", data[:, 0], data[:, 1], data[:, 3], data[:, 5], np.zeros(len(data)))
 
 
 @pytest.mark.parametrize("damage", [
     loop_never_crosses, loop_below_one, loop_positive_feedback, loop_tone_outside,
     loop_tones_unsorted, loop_missing_tones, loop_garbled_tones, loop_missing_data,
-    loop_garbled_data, loop_no_current,
+    loop_garbled_data, loop_coarse, loop_no_current,
 ])
 def test_loop_refuses(tmp_path, damage):
     write_loop(tmp_path, TONES, two_pole(np.array(TONES), 1000, 150, 250e3))

@@ -22,14 +22,14 @@ set num_threads=1
 let stop = tone_end + 1u
 tran 20n $&stop 0 20n
 linearize v(xo) v(xi) i(vprobe) i(vsense)
-wrdata loop.dat v(xo) v(xi) i(vprobe) i(vsense)
-shell rm -f loop.tones
-echo "$&f1 $&v1 $&i1" >> loop.tones
-echo "$&f2 $&v2 $&i2" >> loop.tones
-echo "$&f3 $&v3 $&i3" >> loop.tones
-echo "$&f4 $&v4 $&i4" >> loop.tones
-echo "$&f5 $&v5 $&i5" >> loop.tones
-echo "$&f6 $&v6 $&i6" >> loop.tones
-echo "$&f7 $&v7 $&i7" >> loop.tones
+wrdata loop_phase.dat v(xo) v(xi) i(vprobe) i(vsense)
+shell rm -f loop_phase.tones
+echo "$&f1 $&v1 $&i1" >> loop_phase.tones
+echo "$&f2 $&v2 $&i2" >> loop_phase.tones
+echo "$&f3 $&v3 $&i3" >> loop_phase.tones
+echo "$&f4 $&v4 $&i4" >> loop_phase.tones
+echo "$&f5 $&v5 $&i5" >> loop_phase.tones
+echo "$&f6 $&v6 $&i6" >> loop_phase.tones
+echo "$&f7 $&v7 $&i7" >> loop_phase.tones
 .endc
 .end
