@@ -3,16 +3,18 @@ sbgr supply rejection from 3 khz to 1 mhz, from transients with tone bursts on t
 .include $ROOT/benches/fixture.inc
 
 * 10 mv bursts in two groups, the three low tones after 100 us of settling and the three
-* high ones after 60 us. Each burst settles for whole half periods and is then fitted
-* over whole periods, so it starts and ends at zero phase and no waveform steps.
+* high ones after 40 us, when the start-up at tt has ended. Each burst settles for whole
+* half periods and is then fitted over whole periods, so it starts and ends at zero phase
+* and no waveform steps. A high burst needs 10 to 15 us to settle, set by the loop rather
+* than by the tone's period.
 .param tone=10m group=1
 .param f1=3k f2=10k f3=30k f4=100k f5=300k f6=1meg
-.param settle1=1 settle2=1 settle3=2 settle4=4 settle5=12 settle6=40
-.param periods1=2 periods2=2 periods3=3 periods4=5 periods5=10 periods6=20
+.param settle1=1 settle2=1 settle3=2 settle4=3 settle5=6 settle6=20
+.param periods1=2 periods2=2 periods3=2 periods4=2 periods5=3 periods6=3
 .param s1=100u w1={s1+settle1/(2*f1)} e1={w1+periods1/f1}
 .param s2={e1} w2={s2+settle2/(2*f2)} e2={w2+periods2/f2}
 .param s3={e2} w3={s3+settle3/(2*f3)} e3={w3+periods3/f3}
-.param s4=60u w4={s4+settle4/(2*f4)} e4={w4+periods4/f4}
+.param s4=40u w4={s4+settle4/(2*f4)} e4={w4+periods4/f4}
 .param s5={e4} w5={s5+settle5/(2*f5)} e5={w5+periods5/f5}
 .param s6={e5} w6={s6+settle6/(2*f6)} e6={w6+periods6/f6}
 .func burst(start, end, frequency) {u(time-start)*u(end-time)*sin(2*pi*frequency*(time-start))}

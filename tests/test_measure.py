@@ -689,8 +689,8 @@ def test_psrr_refuses(tmp_path, damage):
 
 # psrr sweep
 
-LOW_TONES = [(3e3, 1, 2), (10e3, 1, 2), (30e3, 2, 3)]
-HIGH_TONES = [(100e3, 4, 5), (300e3, 12, 10), (1e6, 40, 20)]
+LOW_TONES = [(3e3, 1, 2), (10e3, 1, 2), (30e3, 2, 2)]
+HIGH_TONES = [(100e3, 3, 2), (300e3, 6, 3), (1e6, 20, 3)]
 SWEEP = {3e3: 54.9, 10e3: 45.7, 30e3: 36.4, 100e3: 28.7, 300e3: 27.0, 1e6: 28.6}
 
 
@@ -702,7 +702,8 @@ def write_sweep_group(folder, group, tones, first, step, ratios_db, amplitude=0.
         end = window + periods / frequency
         bursts.append((frequency, start, window, end))
         start = end
-    time = np.arange(0, start + 1e-6, step)
+    # the tone on vref steps at each burst's edges, so no sample may fall on one
+    time = np.arange(0, start + 1e-6, step) + step / 3
     vdd = np.full(len(time), 1.2)
     vref = 0.6 + 20.0 * time
     for frequency, begin, window, end in bursts:
@@ -720,7 +721,7 @@ def write_sweep_group(folder, group, tones, first, step, ratios_db, amplitude=0.
 
 def write_sweep(folder, ratios_db=SWEEP, **options):
     write_sweep_group(folder, "low", LOW_TONES, 100e-6, 0.5e-6, ratios_db, **options)
-    write_sweep_group(folder, "high", HIGH_TONES, 60e-6, 20e-9, ratios_db, **options)
+    write_sweep_group(folder, "high", HIGH_TONES, 40e-6, 20e-9, ratios_db, **options)
 
 
 def test_psrr_sweep_known_ratios(tmp_path):
@@ -780,14 +781,19 @@ def psrr_sweep_garbled_tones(folder):
     (folder / "psrr_low.tones").write_text("3000 0.000266667\n10000 0.000983333 2\n")
 
 
+def replace_periods(path, line, periods):
+    lines = path.read_text().splitlines()
+    frequency, window, _ = lines[line].split()
+    lines[line] = f"{frequency} {window} {periods}"
+    path.write_text("\n".join(lines) + "\n")
+
+
 def psrr_sweep_part_period(folder):
-    text = (folder / "psrr_low.tones").read_text()
-    (folder / "psrr_low.tones").write_text(text.replace(" 3\n", " 2.5\n"))
+    replace_periods(folder / "psrr_low.tones", -1, 1.5)
 
 
 def psrr_sweep_one_period(folder):
-    text = (folder / "psrr_high.tones").read_text()
-    (folder / "psrr_high.tones").write_text(text.replace(" 5\n", " 1\n"))
+    replace_periods(folder / "psrr_high.tones", 0, 1)
 
 
 def psrr_sweep_window_outside(folder):
