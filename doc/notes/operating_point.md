@@ -25,8 +25,8 @@ A Newton operating point of the whole reference lands on the zero-current state 
 
 Both testbenches therefore work in a transient, which every corner and crossing ran through.
 
-- psrr powers up, adds a 10 mV, 10 kHz tone to the supply at 100 us and fits offset, slope, the tone and its second and third harmonics to vdd and vref over the two periods from 200 to 400 us. A separate removal of a straight line before the fit had given 43.6 dB instead of 44.6 dB at slow_cold, because a straight line is not orthogonal to a sine over whole periods.
-- loop powers up and then injects seven tones from 25 to 350 kHz, three whole periods each, first as 1 mV in series with the gate net (between the output stage's drain and the core) and then as 1 nA into the output stage's drain (benches/tones.inc). The same fit gives the phasors over the last two periods of each tone, and the double-injection formula gives T at the seven tones. The crossing and its phase are interpolated between the two tones around it. On a two-stage test loop with a known margin this lands within 0.7 degrees (tests/test_measure.py).
+- psrr powers up, adds a 10 mV, 10 kHz tone to the supply at 100 us and fits offset, slope, the tone and its second and third harmonics to vdd and vref over the two periods from 200 to 400 us, at 0.25 us steps (see Time steps of the tone testbenches). A separate removal of a straight line before the fit had given 43.6 dB instead of 44.6 dB at slow_cold, because a straight line is not orthogonal to a sine over whole periods.
+- loop powers up and then injects seven tones from 25 to 350 kHz, two whole periods each from 50 us at 50 ns steps, first as 1 mV in series with the gate net (between the output stage's drain and the core) and then as 1 nA into the output stage's drain (benches/tones.inc). The same fit gives the phasors over the second period of each tone, and the double-injection formula gives T at the seven tones. The crossing and its phase are interpolated between the two tones around it. On a two-stage test loop with a known margin this lands within 0.7 degrees (tests/test_measure.py).
 
 The transient figures were compared with the seeded ac analyses on the same netlists, with the core extracted.
 
