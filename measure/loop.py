@@ -63,7 +63,7 @@ def read_tones(path):
         except ValueError:
             raise MeasureError(f"{path.name} line {number}: expected frequency, voltage start, current start")
     tones = np.array(rows)
-    if len(tones) < 1:
+    if not len(tones):
         raise MeasureError(f"{path.name}: no tones")
     if not np.isfinite(tones).all() or (tones[:, 0] <= 0).any():
         raise MeasureError(f"{path.name}: frequencies must be positive and finite")

@@ -462,6 +462,14 @@ def loop_garbled_data(folder):
     (folder / "loop_phase.dat").write_text(text[: len(text) // 2])
 
 
+def loop_one_tone(folder):
+    write_loop(folder, TONES[3:4], two_pole(np.array(TONES[3:4]), 1000, 150, 250e3))
+
+
+def loop_no_tones(folder):
+    (folder / "loop_phase.tones").write_text("")
+
+
 def loop_coarse(folder):
     # 80 ns leaves 36 samples in a period of the 350 kHz tone
     write_loop(folder, TONES, two_pole(np.array(TONES), 1000, 150, 250e3), step=80e-9)
@@ -475,7 +483,7 @@ def loop_no_current(folder):
 @pytest.mark.parametrize("damage", [
     loop_never_crosses, loop_below_one, loop_positive_feedback, loop_tone_outside,
     loop_tones_unsorted, loop_missing_tones, loop_garbled_tones, loop_missing_data,
-    loop_garbled_data, loop_coarse, loop_no_current,
+    loop_garbled_data, loop_one_tone, loop_no_tones, loop_coarse, loop_no_current,
 ])
 def test_loop_refuses(tmp_path, damage):
     write_loop(tmp_path, TONES, two_pole(np.array(TONES), 1000, 150, 250e3))
