@@ -14,6 +14,8 @@ import numpy as np
 
 from measure import MeasureError, startup
 from measure import model as sbgr
+from simulate import (bias_load, deck, environment, finish, run, settle_finish, settle_start, start,
+                      stop_all, surroundings)
 
 TEMPS = [-40, -20, 0, 27, 45, 65, 85]
 SWEEP_VDD = 1.2
@@ -22,62 +24,6 @@ LINE_VDD = [1.08, 1.32]
 ITERATIONS = 8
 OFFSET_SPAN = 3e-3
 OFFSET_STEP = 1e-6
-SETTLED = "60u"
-
-
-def environment():
-    names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP", "SIGNOFF_VDD"]
-    missing = [n for n in names if not os.environ.get(n)]
-    if missing:
-        raise MeasureError(f"not set: {' '.join(missing)}")
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    header = Path(os.environ["SIGNOFF_HEADER"])
-    netlist = Path(os.environ["SIGNOFF_NETLIST"])
-    for path in (folder, header, netlist):
-        if not path.exists():
-            raise MeasureError(f"{path} does not exist")
-    return folder, header, netlist, float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"])
-
-
-RUNNING = []
-
-
-def start(folder, name, text):
-    (folder / f"{name}.sp").write_text(text)
-    with open(folder / f"{name}.log", "w") as log:
-        process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
-                                   stderr=subprocess.STDOUT)
-    RUNNING.append(process)
-    return process
-
-
-def finish(folder, name, process):
-    code = process.wait()
-    text = (folder / f"{name}.log").read_text()
-    if code != 0:
-        raise MeasureError(f"ngspice {name}.sp exited with {code}")
-    for line in text.splitlines():
-        low = line.lower()
-        if low.startswith("error") or "simulation interrupted" in low or "timestep too small" in low:
-            raise MeasureError(f"ngspice {name}.sp: {line.strip()}")
-    return text
-
-
-def run(folder, name, text):
-    return finish(folder, name, start(folder, name, text))
-
-
-def deck(title, header, netlist, body):
-    return f"{title}\n.include {header}\n.include {netlist}\n{body}\n.end\n"
-
-
-def bias_load():
-    """The bench's load on the bias pin, as the whole-circuit runs see it."""
-    for line in (ROOT / "benches" / "surroundings.inc").read_text().splitlines():
-        words = line.split()
-        if words and words[0] == "xmirror":
-            return " ".join(words[5:])
-    raise MeasureError("no xmirror load in benches/surroundings.inc")
 
 
 # block simulations
@@ -143,46 +89,9 @@ def amplifier_run(folder, header, netlist, taps, gates):
 
 # whole circuit
 
-def surroundings():
-    """The benches' fixture, with the project's root written out for ngspice."""
-    text = (ROOT / "benches" / "fixture.inc").read_text().replace("$ROOT", str(ROOT))
-    return f".include {ROOT}/circuits/sbgr.spice\n{text}"
-
-
-def fixture(header, netlist):
-    return (surroundings() +
-            f".param level={SWEEP_VDD}\nvsup vs 0 pwl(0 0 1u 0 11u {{level}})\neen enp 0 vdd 0 1\n")
-
-
-def settle(tag, label):
-    return ["tran 50n " + SETTLED, f"meas tran vref_now find v(vref) at={SETTLED}",
-            f"meas tran ibias_now find i(vmirror) at={SETTLED}",
-            f"echo {tag} {label} $&vref_now $&ibias_now", "destroy all"]
-
-
-def sweep_deck(header, netlist):
-    body = [fixture(header, netlist), ".control", "set num_threads=1"]
-    for t in TEMPS:
-        body += [f"option temp = {t}"] + settle("sweep", t)
-    body += [".endc"]
-    return deck("sbgr over temperature", header, netlist, "\n".join(body))
-
-
-def line_deck(header, netlist, temp, code_runs):
-    # reset takes the temperature back to the header's, so it is set again after each
-    body = [fixture(header, netlist), ".control", "set num_threads=1"]
-    for level in LINE_VDD:
-        body += [f"alterparam level = {level}", "reset", f"option temp = {temp}"] + settle("line", level)
-    body += [f"alterparam level = {SWEEP_VDD}"]
-    for code in code_runs:
-        body += [f"alterparam code = {code + 8}", "reset", "option temp = 27"] + settle("trim", code)
-    body += [".endc"]
-    return deck("sbgr over supply and code", header, netlist, "\n".join(body))
-
-
 def startup_deck(header, netlist, vdd):
     body = (surroundings() + f"vsup vs 0 pwl(0 0 2u 0 12u {vdd})\neen enp 0 vdd 0 1\n"
-            ".control\nset num_threads=1\nsave v(vref) i(vmirror)\ntran 20n 150u\n"
+            ".control\nset num_threads=1\nsave v(vref) i(vmirror)\ntran 20n 150u 0 100n\n"
             "wrdata startup.dat v(vref) i(vmirror)\n.endc")
     return deck("sbgr start-up from a 10 us supply ramp", header, netlist, body)
 
@@ -229,8 +138,10 @@ def main():
 
     # whole circuit, started first because it runs longest
     code_runs = [0] + TRIM_CODES
-    sweep = start(folder, "sweep", sweep_deck(header, netlist))
-    line = start(folder, "line", line_deck(header, netlist, corner_temp, code_runs))
+    sweep = settle_start(folder, "sweep", header, netlist, [(t, t, SWEEP_VDD, 8) for t in TEMPS])
+    line = settle_start(folder, "line", header, netlist,
+                        [(level, corner_temp, level, 8) for level in LINE_VDD])
+    trim = settle_start(folder, "trim", header, netlist, [(c, 27, SWEEP_VDD, c + 8) for c in code_runs])
     ramp = start(folder, "startup", startup_deck(header, netlist, corner_vdd))
 
     # unit resistor, then the bipolars at the currents that the core equations give them
@@ -289,12 +200,10 @@ def main():
                  "pin_mv": residuals["pin_mv"] * 1e3, "offset_mv": residuals["offset_mv"] * 1e3}
 
     # line and start-up from the whole circuit
-    text = finish(folder, "line", line)
-    line_rows = sbgr.tagged(text, "line", 3)
-    if len(line_rows) != len(LINE_VDD):
-        raise MeasureError(f"{len(line_rows)} line points, expected {len(LINE_VDD)}")
+    line_points, _ = settle_finish(*line)
+    low, high = LINE_VDD[0], LINE_VDD[-1]
     params["vdd_ref"] = SWEEP_VDD
-    params["line"] = (line_rows[-1, 1] - line_rows[0, 1]) / (line_rows[-1, 0] - line_rows[0, 0])
+    params["line"] = (line_points[high][0] - line_points[low][0]) / (high - low)
     finish(folder, "startup", ramp)
     (folder / "startup.t0").write_text(f"{2e-6 + 10e-6 * min(1, 1.08 / corner_vdd):.9e}\n")
     settled = startup.measure(folder)
@@ -313,20 +222,18 @@ def main():
     # model against transistors
     points = [(t, SWEEP_VDD, 0) for t in TEMPS] + [(27, SWEEP_VDD, c) for c in TRIM_CODES]
     answers = model_run(folder, points)
-    sweep_rows = sbgr.by_temperature(sbgr.tagged(finish(folder, "sweep", sweep), "sweep", 3), TEMPS,
-                                     "whole circuit")
-    trim_rows = sbgr.tagged(text, "trim", 3)
-    if len(trim_rows) != len(code_runs) or list(trim_rows[:, 0]) != code_runs:
-        raise MeasureError(f"trim runs {list(trim_rows[:, 0])}, expected {code_runs}")
+    sweep_points, _ = settle_finish(*sweep)
+    trim_points, _ = settle_finish(*trim)
 
     model_vref = {t: answers[k, 3] for k, t in enumerate(TEMPS)}
     model_ibias = {t: answers[k, 4] for k, t in enumerate(TEMPS)}
-    vref = {t: sweep_rows[k, 0] for k, t in enumerate(TEMPS)}
-    ibias = {t: sweep_rows[k, 1] for k, t in enumerate(TEMPS)}
+    vref = {t: sweep_points[t][0] for t in TEMPS}
+    ibias = {t: sweep_points[t][1] for t in TEMPS}
     error, error_at = sbgr.worst_difference(TEMPS, model_vref, vref)
     ibias_error = {t: (model_ibias[t] - ibias[t]) / ibias[t] for t in TEMPS}
     worst_ibias, ibias_at = sbgr.worst_difference(TEMPS, ibias_error, {t: 0.0 for t in TEMPS})
-    trim_error = max(abs(answers[len(TEMPS) + k, 3] - trim_rows[k + 1, 1]) for k in range(len(TRIM_CODES)))
+    trim_error = max(abs(answers[len(TEMPS) + k, 3] - trim_points[code][0])
+                     for k, code in enumerate(TRIM_CODES))
 
     with open(folder / "model_sweep.dat", "w") as table:
         for t in TEMPS:
@@ -351,6 +258,4 @@ if __name__ == "__main__":
         print(f"model: {failure}", file=sys.stderr)
         sys.exit(1)
     finally:
-        for process in RUNNING:
-            if process.poll() is None:
-                process.kill()
+        stop_all()
