@@ -12,7 +12,8 @@ vstart tstart 0 {edge_start}
 .control
 set num_threads=1
 save v(vref) i(vmirror) v(tstart)
-tran 20n 100u
+* steps as in the start-up from the ramp
+tran 20n 100u 0 100n
 wrdata startup.dat v(vref) i(vmirror)
 let t0 = v(tstart)[0]
 echo $&t0 > startup.t0

@@ -9,7 +9,8 @@ een enp 0 vdd 0 1
 .control
 set num_threads=1
 save v(vref) v(level)
-tran 50n 581u
+* each level is read settled, so steps grow to 1 us between the edges
+tran 50n 581u 0 1u
 shell rm -f line.dat
 meas tran vref_now find v(vref) at=59u
 let level_now = v(level)[0]

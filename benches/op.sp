@@ -9,7 +9,8 @@ een enp 0 vdd 0 1
 .control
 set num_threads=1
 save v(vref) i(vmirror) i(vsup)
-tran 50n 200u
+* the start-up sets its own steps; the settled tail needs no forced ones
+tran 50n 200u 0 1u
 let last = length(time)-1
 let vref_v = v(vref)[last]
 let ibias_ua = i(vmirror)[last]*1e6

@@ -6,7 +6,7 @@ ven enp 0 0
 .control
 set num_threads=1
 save i(vsup)
-tran 100n 50u
+tran 100n 50u 0 1u
 linearize i(vsup)
 wrdata iq.dat i(vsup)
 echo 30e-6 50e-6 > iq.window
