@@ -19,7 +19,8 @@ voffset tb_amp tb {offset}
 .control
 set num_threads=1
 save v(vref) i(vmirror) v(tstart)
-tran 200n 1.3m
+* the slow ramp needs no forced step; the start-up sets its own
+tran 200n 1.3m 0 1u
 wrdata startup.dat v(vref) i(vmirror)
 let t0 = v(tstart)[0]
 echo $&t0 > startup.t0

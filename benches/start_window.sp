@@ -19,7 +19,8 @@ choldb holdb 0 10f
 .control
 set num_threads=1
 save v(vref) v(vdd) v(xstart.drive) i(vstarter) i(vgate)
-tran 100n 230u
+* the gate net moves slowly, so the step may grow to 1 us between the starter's decisions
+tran 100n 230u 0 1u
 
 * A failed measure keeps its old value, so every raw value starts at -1 and is checked.
 * The raw values are in A and V; only the scaled figures below are echoed as figures.
