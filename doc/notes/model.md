@@ -1,6 +1,6 @@
 # Real-number model
 
-model/sbgr_model.sv evaluates the core's equations in Icarus Verilog. Its 25 parameters are written by the model bench (benches/model.py) at each corner from block simulations of the netlists that signoff simulates, so the core is the extracted one. The whole circuit is then run over the same temperatures only to be compared with the model.
+model/sbgr_model.sv evaluates the core's equations in Icarus Verilog. Its 25 parameters are written by the model bench (benches/model.py) at each corner from block simulations of the netlists that signoff simulates, so the core is the extracted one. The whole circuit is then run over the same temperatures only to be compared with the model. Its points over temperature, supply and code are settled as in the drift testbench (doc/notes/drift_testbench.md).
 
 ## Equations
 
