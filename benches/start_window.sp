@@ -19,8 +19,9 @@ choldb holdb 0 10f
 .control
 set num_threads=1
 save v(vref) v(vdd) v(xstart.drive) i(vstarter) i(vgate)
-* the gate net moves slowly, so the step may grow to 1 us between the starter's decisions
-tran 100n 230u 0 1u
+* Forced 100 ns steps: with steps of up to 1 us a core npn stopped with a timestep too small
+* at 22 us at ss and at ff with bcs passives, 85 C.
+tran 100n 230u
 
 * A failed measure keeps its old value, so every raw value starts at -1 and is checked.
 * The raw values are in A and V; only the scaled figures below are echoed as figures.
