@@ -22,7 +22,7 @@ def main():
 
     with open(folder / "drift.dat", "w") as table:
         for t in TEMPS:
-            vref, ibias = values[t]
+            vref, ibias, _ = values[t]
             table.write(f"{t:g} {vref:.9e} {t:g} {ibias:.9e}\n")
     figures = drift.measure(folder)
 

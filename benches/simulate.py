@@ -72,10 +72,20 @@ def bias_load():
     raise MeasureError("no xmirror load in benches/surroundings.inc")
 
 
-def surroundings():
-    """The benches' fixture, with the project's root written out for ngspice."""
+LEAVES = ("sbgr_core", "sbgr_amp", "sbgr_start", "sbgr_out")
+
+
+def surroundings(netlist=None):
+    """The benches' fixture, with the project's root written out for ngspice.
+
+    Leaves that the netlist does not hold (a configuration that lists the drawn core alone)
+    come from their schematics.
+    """
     text = (ROOT / "benches" / "fixture.inc").read_text().replace("$ROOT", str(ROOT))
-    return f".include {ROOT}/circuits/sbgr.spice\n{text}"
+    held = Path(netlist).read_text().lower() if netlist else ""
+    leaves = "".join(f".include {ROOT}/circuits/{leaf}.spice\n" for leaf in LEAVES
+                     if netlist and f".subckt {leaf} " not in held)
+    return f"{leaves}.include {ROOT}/circuits/sbgr.spice\n{text}"
 
 
 
@@ -96,11 +106,11 @@ def settling_deck(header, netlist, conditions):
     # from there, which also carries a point that newton left on the zero state or with the
     # starter injecting into the running state.
     level = conditions[0][2]
-    body = [surroundings(), f".param level={level}", "vsup vs 0 {level}",
+    body = [surroundings(netlist), f".param level={level}", "vsup vs 0 {level}",
             "een enp 0 vdd 0 1", ".control", "set num_threads=1"]
     for k, (label, *_rest) in enumerate(conditions):
         body += condition_lines(conditions, k)
-        body += ["save v(vref) i(vmirror) v(xdut.xstart.released) v(xdut.holdb)",
+        body += ["save v(vref) i(vmirror) i(vsup) v(xdut.xstart.released) v(xdut.holdb)",
                  "tran 1u 40u 0 1u",
                  "meas tran vref_start find v(vref) at=0",
                  "meas tran vref_before find v(vref) at=30u",
@@ -108,9 +118,10 @@ def settling_deck(header, netlist, conditions):
                  "meas tran ibias_end find i(vmirror) at=40u",
                  "meas tran released_end find v(xdut.xstart.released) at=40u",
                  "meas tran holdb_end find v(xdut.holdb) at=40u",
+                 "meas tran supply_end avg i(vsup) from=20u to=40u",
                  "let change_nv = abs(vref_end - vref_before)*1e9",
                  f"echo point {label:g} $&vref_start $&vref_before $&vref_end $&change_nv "
-                 "$&ibias_end $&released_end $&holdb_end",
+                 "$&ibias_end $&released_end $&holdb_end $&supply_end",
                  "destroy all"]
     body += [".endc"]
     return deck("sbgr settled at each condition", header, netlist, "\n".join(body))
@@ -121,17 +132,19 @@ def powerup_deck(header, netlist, conditions):
     # where it stopped with a timestep too small at -40 and 0 C in two mismatch samples. VREF
     # can still be 50 uV short at 60 us when cold, so the power-up runs to 150 us.
     level = conditions[0][2]
-    body = [surroundings(), f".param level={level}", "vsup vs 0 pwl(0 0 1u 0 11u {level})",
+    body = [surroundings(netlist), f".param level={level}", "vsup vs 0 pwl(0 0 1u 0 11u {level})",
             "een enp 0 vdd 0 1", ".option abstol=1e-14",
             ".control", "set num_threads=1"]
     for k, (label, *_rest) in enumerate(conditions):
         body += condition_lines(conditions, k)
-        body += ["save v(vref) i(vmirror)", "tran 50n 150u 0 1u",
+        body += ["save v(vref) i(vmirror) i(vsup)", "tran 50n 150u 0 1u",
                  "meas tran vref_before find v(vref) at=130u",
                  "meas tran vref_end find v(vref) at=150u",
                  "meas tran ibias_end find i(vmirror) at=150u",
+                 "meas tran supply_end avg i(vsup) from=130u to=150u",
                  "let change_nv = abs(vref_end - vref_before)*1e9",
-                 f"echo powerup {label:g} $&vref_end $&change_nv $&ibias_end", "destroy all"]
+                 f"echo powerup {label:g} $&vref_end $&change_nv $&ibias_end $&supply_end",
+                 "destroy all"]
     body += [".endc"]
     return deck("sbgr powered up at each condition", header, netlist, "\n".join(body))
 
@@ -145,7 +158,8 @@ def settle_start(folder, name, header, netlist, conditions):
 
 
 def settle_finish(folder, name, header, netlist, conditions, process):
-    """VREF and IBIAS of the whole circuit at each condition, by label, and the labels powered up.
+    """VREF, IBIAS and supply current of the whole circuit at each condition, by label, and the
+    labels that were powered up.
 
     A condition is taken from newton's point where it ends in the running state. One whose newton
     failed, or that has not settled, is powered up instead, so the errors of the first run are
@@ -158,13 +172,13 @@ def settle_finish(folder, name, header, netlist, conditions, process):
     if again:
         redo = [condition for condition in conditions if condition[0] in again]
         text = run(folder, f"{name}_powerup", powerup_deck(header, netlist, redo))
-        rows = tagged(text, "powerup", 4)
+        rows = tagged(text, "powerup", 5)
         if sorted(rows[:, 0]) != sorted(again):
             raise MeasureError(f"{name}: powered up at {list(rows[:, 0])}, expected {again}")
-        for label, vref, change_nv, ibias in rows:
+        for label, vref, change_nv, ibias, supply in rows:
             if change_nv * 1e-9 >= settled.SETTLING:
                 raise MeasureError(f"{name}: the power-up at {label:g} still moves by {change_nv:.3g} nV")
-            values[label] = (vref, ibias)
+            values[label] = (vref, ibias, supply)
     return values, again
 
 

@@ -3,11 +3,11 @@ from .wrdata import NUMBER
 
 SETTLING = 0.5e-6
 RUNNING_VREF = (0.45, 0.75)
-FIELDS = 7
+FIELDS = 8
 
 
 def points(text, tag):
-    """Each 'tag LABEL start before end change_nv ibias released holdb' line a run echoed, by label.
+    """Each 'tag LABEL start before end change_nv ibias released holdb supply' line, by label.
 
     change_nv is |end - before| in nV, worked out in ngspice, because the echoed voltages
     carry six digits only.
@@ -41,13 +41,13 @@ def running(values, supply):
     """
     if values is None:
         return False
-    _, _, end, change_nv, _, released, holdb = values
+    _, _, end, change_nv, _, released, holdb, _ = values
     return (change_nv * 1e-9 < SETTLING and RUNNING_VREF[0] < end < RUNNING_VREF[1]
             and released > supply / 2 and holdb > supply / 2)
 
 
 def split(found, supplies):
-    """VREF and IBIAS of the labels whose point runs, and the labels to power up again.
+    """VREF, IBIAS and supply current of the labels whose point runs, and the labels to power up.
 
     supplies gives each label's supply, in the order the labels are wanted.
     """
@@ -55,7 +55,7 @@ def split(found, supplies):
     for label, supply in supplies.items():
         values = found.get(label)
         if running(values, supply):
-            settled[label] = (values[2], values[4])
+            settled[label] = (values[2], values[4], values[7])
         else:
             again.append(label)
     unknown = sorted(set(found) - set(supplies))

@@ -14,7 +14,7 @@ Each temperature starts from Newton's solution of the whole circuit with the sup
 
 Newton alone cannot be trusted here, because the starter is a latch at dc and the core has its zero and degenerate states. In the runs of this testbench Newton landed on the running state at most temperatures, but it also landed on a state with the starter injecting (2.1 mV high at tt and 20 C), on the degenerate state (VREF 0.25 to 0.31 V at slow_cold from -40 to -10 C) and on the zero state, and at about one point in twenty it failed outright, with gmin stepping, source stepping and the transient operating point all stopping on a core npn. The 40 us transient carries most wrong starts into the running state. A point that fails a check, or whose run was aborted, is taken again from a power-up at that temperature: the 10 us ramp through 10 Ohm of the other testbenches, run to 150 us with abstol=1e-14. A power-up must settle to 0.5 uV over its last 20 us, or the testbench fails. The errors that ngspice prints for an aborted point are therefore expected in points.log and are not checked there, while the power-up run must be free of them.
 
-The model testbench takes the whole circuit's points over temperature, supply and code in the same way.
+The op testbench (benches/op.py) takes its one point at each corner and sample in the same way and averages the supply current over the last 20 us of the transient. The model testbench takes the whole circuit's points over temperature, supply and code in the same way.
 
 ## Mismatch sample 20
 
