@@ -14,18 +14,18 @@ The sign-off corners of signoff/sbgr.toml pair slow transistors with the low sup
 
 ## Results
 
-The table is signoff's own (spec/table.md of the run), copied unchanged. It comes from a signoff run whose inputs are those of commit b761e72 (inputs cdc72ff18bc6), which ended SIGNOFF PASS. The testbenches simulated sbgr_core from its extracted layout and sbgr_amp, sbgr_out and sbgr_start from their schematics.
+The table is signoff's own (spec/table.md of the run), copied unchanged. It comes from a signoff run whose inputs are those of commit 55c9339 (inputs 2cb3bf97390e), which ended SIGNOFF PASS. The testbenches simulated sbgr_core from its extracted layout and sbgr_amp, sbgr_out and sbgr_start from their schematics.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | VREF of the core, its gate net lowered slowly by a source, when the starter's injector lets go | at least 0.37, at most 0.545 | 0.50677 | V | ss_bcs_hot_high | 0.41335 | 0.50677 | met on the schematic |
 | the starter's supply current after release, target 0.1 uA | at most 0.2 | 0.12596 | uA | sf_cold_high | 0.104 | 0.12596 | met on the schematic |
-| 10 us supply ramp, from the supply crossing 1.08 V to within 1% of final VREF | at most 50 | 20.985 | us | sf_cold_high code=8 | 12.144 | 20.985 | met on the schematic |
+| 10 us supply ramp, from the supply crossing 1.08 V to within 1% of final VREF | at most 50 | 21.015 | us | sf_cold_high code=8 | 12.135 | 21.015 | met on the schematic |
 | VREF at the end of the start-up run, so the reference never rests at zero current or in a false state | at least 0.582, at most 0.618 | 0.59835 | V | ff_bcs_hot_low code=8 | 0.59835 | 0.60123 | met on the schematic |
-| en stepped high on a settled supply, to within 1% of final VREF, codes 0000 and 1111 | at most 50 | 21.704 | us | fs_hot_low code=15 | 12.103 | 21.704 | met on the schematic |
+| en stepped high on a settled supply, to within 1% of final VREF, codes 0000 and 1111 | at most 50 | 21.712 | us | fs_hot_low code=15 | 12.524 | 21.712 | met on the schematic |
 | VREF at the end of the en start, between the code 0000 and 1111 values with margin | at least 0.52, at most 0.68 | 0.56048 | V | ff_bcs_hot_low code=0 | 0.56048 | 0.63438 | met on the schematic |
-| VREF peak above its final value after the 10 us supply ramp, in % of the final value, target 5 % | at most 10 | 4.0513 | % | ff_bcs_hot_low code=0 | 0.3808 | 4.0513 | met on the schematic |
-| largest IBIAS into the next stage's mirror during the 10 us supply ramp and after it, target 1.5 uA | at most 2 | 1.1954 | uA | ss_bcs_hot_high code=15 | 1.0574 | 1.1954 | met on the schematic |
-| VREF peak above its final value after en is stepped high on a settled supply, in % of the final value, target 5 % | at most 10 | 4.3331 | % | ss_bcs_hot_high code=0 | 0.37998 | 4.3331 | met on the schematic |
-| largest IBIAS into the next stage's mirror after en is stepped high on a settled supply, target 1.5 uA | at most 2 | 1.1926 | uA | ss_bcs_hot_high code=15 | 1.0627 | 1.1926 | met on the schematic |
-| error-amplifier loop phase margin | at least 55 | 63.752 | deg | ff_bcs_hot_low | 63.752 | 75.432 | met on the schematic |
+| VREF peak above its final value after the 10 us supply ramp, in % of the final value, target 5 % | at most 10 | 4.0597 | % | ff_bcs_hot_low code=0 | 0.38607 | 4.0597 | met on the schematic |
+| largest IBIAS into the next stage's mirror during the 10 us supply ramp and after it, target 1.5 uA | at most 2 | 1.1954 | uA | ss_bcs_hot_high code=15 | 1.0575 | 1.1954 | met on the schematic |
+| VREF peak above its final value after en is stepped high on a settled supply, in % of the final value, target 5 % | at most 10 | 4.3393 | % | ss_bcs_hot_high code=0 | 0.38626 | 4.3393 | met on the schematic |
+| largest IBIAS into the next stage's mirror after en is stepped high on a settled supply, target 1.5 uA | at most 2 | 1.1925 | uA | ss_bcs_hot_high code=15 | 1.0628 | 1.1925 | met on the schematic |
+| error-amplifier loop phase margin | at least 55 | 63.753 | deg | ff_bcs_hot_low | 63.753 | 75.432 | met on the schematic |

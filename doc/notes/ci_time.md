@@ -40,3 +40,71 @@ The drift testbench powered the reference up at each of 14 temperatures, over 3 
 Two candidates were tried and not kept. The release-window testbench with steps of up to 1 us stopped with a timestep too small on a core npn at 22 us at ss and at ff with bcs passives, 85 C, in the skew configuration, so it keeps its forced 100 ns steps. The op testbench at tt without the configuration's chgtol=1e-16 aborted early with VREF at 0.33 V, so the tightened charge tolerance stays in every configuration's options, and the tightened current tolerance (abstol=1e-14) stays in the start-up testbenches and every power-up of the drift and model testbenches, which the stops of mismatch samples 5 and 20 showed to need it.
 
 Two faults were aimed at shorter runs. With the injector open the starter never lets go, so its comparator switches for the whole of each en start, and the 12 en-start runs of en_start_final took 1,105 s in a rehearsal of CI. The fault now fails start_inject, a row of the release-window testbench on the injector's current at -40 C and 1.08 V, which those runs at the three corners already make. The fault of the model's temperature input fails model_ibias_typical, the same figure and limit as model_ibias at tt alone, so it reruns one model testbench instead of three. The two faults of R0 rerun the op testbench at tt and the model testbench at tt, and the fault of the trim register reruns its logic testbench, as before.
+
+## After
+
+The `.ci/run` of commit 55c9339, on a clean clone beside a read-only copy of shared with an empty HOME, ended with every configuration at SIGNOFF PASS in 2,104 s (35.1 minutes) on 8 cores. A run of 636dd27's signoff/sbgr.toml at the lowest priority shared the machine during it. The configurations ran side by side: signoff/sbgr.toml took 2,002 s (1,823 s of rows and 178 s of faults), signoff/sbgr_skew.toml 640 s and signoff/sbgr_core.toml 296 s. The wall time of its testbench runs, read from the run folders as before:
+
+| configuration | bench | runs | seconds | longest run |
+|---|---|---|---|---|
+| sbgr | drift | 33 | 5,063 | 735 |
+| sbgr | startup | 48 | 3,093 | 120 |
+| sbgr_skew | startup | 15 | 1,665 | 170 |
+| sbgr_skew | en_start | 10 | 1,267 | 161 |
+| sbgr | op | 33 | 972 | 260 |
+| sbgr_skew | loop | 5 | 944 | 209 |
+| sbgr | en_start | 12 | 782 | 95 |
+| sbgr | start_window | 12 | 718 | 78 |
+| sbgr | loop | 3 | 699 | 259 |
+| sbgr | model | 3 | 656 | 327 |
+| sbgr | line | 6 | 646 | 144 |
+| sbgr_skew | start_window | 5 | 618 | 144 |
+| sbgr | start_offset | 12 | 509 | 75 |
+| sbgr | psrr | 3 | 349 | 135 |
+| sbgr_core | op | 3 | 298 | 272 |
+| sbgr | psrr_sweep | 1 | 131 | 131 |
+| sbgr | flow | 1 | 99 | 99 |
+| sbgr | trim | 1 | 79 | 79 |
+| sbgr | pd | 3 | 8 | 3 |
+| sbgr | trim_switch | 12 | 5 | 1 |
+| sbgr_core | rules | 1 | 3 | 3 |
+| sbgr_core | centroids | 1 | 1 | 1 |
+| sbgr | logic | 1 | 0 | 0 |
+| all | | 224 | 18,606 | |
+
+The CPU seconds come from the shell's `times` in .ci/run, which counts the user and system time of every process that signoff started and waited for, ngspice, Magic, KLayout and OpenROAD among them:
+
+| part | CPU seconds |
+|---|---|
+| signoff/sbgr.toml | 11,740 |
+| signoff/sbgr_skew.toml | 2,257 |
+| signoff/sbgr_core.toml | 178 |
+| the whole of .ci/run, the tests and the drawn core included | 14,372 |
+
+Running three configurations at once does not cost CPU time by itself. One power-up of 40 us took 38.4 s of CPU alone, 36.7 s as one of eight at once and 38.6 s as one of 24 at once (tt, core extracted). The configurations therefore stay side by side, so the two short ones fill the cores during the first 11 minutes of the long one.
+
+The three costliest testbenches were drift (17,300 s), the start-up from the ramp in signoff/sbgr.toml (4,400 s) and op (3,700 s) before, and drift (5,063 s), the start-up in signoff/sbgr.toml (3,093 s) and the start-up in signoff/sbgr_skew.toml (1,665 s) after. Sample 20 of drift_mismatch gave 5.74 ppm/C, and the row gave 4.96 to 69.17 ppm/C over all 30 samples.
+
+## Figures before and after
+
+Every row, corner, mismatch sample and fault of 636dd27 is in the same configuration, and two rows were added (start_inject, model_ibias_typical). The figures of each run of 55c9339's CI run were set against a run of 636dd27's signoff/sbgr.toml on this machine (`signoff run --only spec`, core extracted). That run's drift testbench took more than its time limit at 14 of its 33 runs, with the machine loaded, so drift is compared at 19 runs. Its start-up testbench reached 33 of 48 runs and its start_offset testbench 10 of 12, and its pd, start_window, trim, psrr_sweep and trim_switch runs and the skew and core configurations were not reached, so those are compared from the runs named in doc/notes/tone_benches.md and doc/notes/trim_transfer.md or not at all, as the table says.
+
+| testbench | runs compared | largest change |
+|---|---|---|
+| op | 33 | VREF 1 uV, IBIAS 0.00001 uA, supply current 0.00001 uA |
+| line | 6 | 0.001 mV |
+| psrr | 3 | 0.008 dB |
+| loop | 3 here and 8 in doc/notes/tone_benches.md | at most 0.0035 deg and 0.012 kHz |
+| startup | 33 | time 0.086 us, VREF peak 0.009 %, IBIAS peak 0.0016 uA, final VREF 0 |
+| en_start | 12 | time 0.034 us, VREF peak 0.010 %, IBIAS peak 0.002 uA, final VREF 1 uV |
+| start_offset | 10 | final VREF 0, time 0.058 us, VREF peak 0.045 % |
+| model | 3 | agreement 0, IBIAS difference 0.001 %, trim error 0.002 mV |
+| drift | 19 | 0.19 ppm/C (sample 5), 0.11 ppm/C at slow_cold, at most 0.054 ppm/C elsewhere |
+| trim, psrr_sweep | 1 each, in their notes | 2 uV of VREF at a code, 0.0007 dB |
+| start_window, pd, trim_switch | not compared | the same decks, except pd's step limit |
+
+The largest change of a figure is the drift of mismatch sample 5, 17.58 ppm/C before and 17.39 ppm/C after. It and the 0.11 ppm/C at slow_cold come from the old testbench's 60 us power-up, which was 14 uV and 8 uV short of the settled VREF at -40 and 85 C there (doc/notes/drift_testbench.md). Every other drift figure compared moved by less than 0.1 ppm/C.
+
+## Not reached
+
+The run took 35.1 minutes and 14,372 CPU seconds, against 30 minutes (target 25) and 12,000 s. Nearly all of the rest is power-ups: about 8,000 Newton iterations each, whatever the step limit, because the starter's comparator switches many times during the ramp and at its release. The start-up, en-start, release-window, start_offset and loop testbenches and every fallback of drift, op and model pay it, about 170 times in a run. A starter whose decisions are final, with hysteresis, removes that switching, and the time of CI is to be measured again once it is built.
