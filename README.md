@@ -14,7 +14,7 @@ sbgr is a 0.600 V voltage reference with a 1.0 uA bias-current output for the AD
 
 ## Results
 
-The figures below come from the `.ci/run` of commit d008323 on a clean clone beside a read-only copy of shared, with an empty HOME, unless a row says otherwise. The rows ran with sbgr_core drawn and extracted (capacitance only) and the other three blocks as schematics, at the corners tt (1.2 V, 27 C), slow_cold (ss, wcs, 1.08 V, -40 C) and fast_hot (ff, bcs, 1.32 V, 85 C); signoff marks them "on the schematic". The mismatch rows ran 30 fixed-seed samples at tt. The range gives the least and greatest value over the corners and the temperatures and codes each row names. In that run two start_window runs of signoff/sbgr_skew.toml stopped with a timestep too small at -40 C. Commit c7a4ee6 starts that testbench's gate net 0.2 V below vdd. The starter's release at the sign-off corners comes from `signoff sim` of that testbench on c7a4ee6, and `signoff run signoff/sbgr_skew.toml` on a clean clone of b761e72 (the same circuits and testbenches) then ended SIGNOFF PASS, which doc/crossings.md copies. The sign-off of signoff/sbgr.toml in that CI run had not finished when these figures were taken, so rows it had not reached are marked so.
+Every figure below comes from the `.ci/run` of commit 55c9339 on a clean clone beside a read-only copy of shared, with an empty HOME, which ended SIGNOFF PASS in all three configurations in 35.1 minutes on 8 cores (14,372 CPU seconds, doc/notes/ci_time.md). The rows ran with sbgr_core drawn and extracted (capacitance only) and the other three blocks as schematics, at the corners tt (1.2 V, 27 C), slow_cold (ss, wcs, 1.08 V, -40 C) and fast_hot (ff, bcs, 1.32 V, 85 C); signoff marks them "on the schematic". The mismatch rows ran 30 fixed-seed samples at tt. The range gives the least and greatest value over the corners and the temperatures and codes each row names.
 
 | figure | limit | result | worst case |
 |---|---|---|---|
@@ -23,42 +23,43 @@ The figures below come from the `.ci/run` of commit d008323 on a clean clone bes
 | IBIAS, tt | 0.95 to 1.05 uA | 1.028 uA | tt |
 | supply current, tt, from a transient | at most 12 uA | 6.22 uA | tt |
 | sigma(VREF)/VREF, 30 mismatch samples | at most 2 % | 1.36 % | tt |
-| drift, box method, 1.2 V | at most 75 ppm/C | 7.0 to 23.5 ppm/C | slow_cold |
+| drift, box method, 1.2 V | at most 75 ppm/C | 7.1 to 23.6 ppm/C | slow_cold |
 | line regulation, 1.08 to 1.32 V, at -40 and 85 C | at most 2 mV | 0.34 to 0.70 mV | fast_hot at 85 C |
 | supply rejection at 10 kHz | at least 34 dB | 43.6 to 46.9 dB | slow_cold |
 | loop phase margin | at least 55 deg | 63.8 to 80.8 deg | fast_hot |
 | start-up from a 10 us ramp, code 0 | at most 50 us | 12.5 to 27.1 us | slow_cold at -40 C |
-| VREF after start-up | 0.582 to 0.618 V | 0.5991 to 0.6049 V | slow_cold at 85 C |
+| VREF after start-up | 0.582 to 0.618 V | 0.5990 to 0.6049 V | slow_cold at 85 C |
 
-Wake-up rows of the project's own, at -40 and 85 C with pins 0000 and 1111. The sign-off corners come from the same CI run, and the crossed corners from the run of signoff/sbgr_skew.toml on b761e72, which gave the same figures as the CI run for every row that both ran:
+Wake-up rows of the project's own, at -40 and 85 C with pins 0000 and 1111, from the same run. The crossed corners are those of signoff/sbgr_skew.toml (doc/crossings.md):
 
 | figure | limit | target | sign-off corners | crossed corners |
 |---|---|---|---|---|
-| VREF peak above its final value, supply ramp | at most 10 % | 5 % | 0.34 to 4.51 % | 0.38 to 4.05 % |
+| VREF peak above its final value, supply ramp | at most 10 % | 5 % | 0.34 to 4.52 % | 0.39 to 4.06 % |
 | IBIAS peak, supply ramp | at most 2.0 uA | 1.5 uA | 0.96 to 1.34 uA | 1.06 to 1.20 uA |
-| VREF peak above its final value, en step | at most 10 % | 5 % | 0.27 to 4.62 % | 0.38 to 4.33 % |
+| VREF peak above its final value, en step | at most 10 % | 5 % | 0.27 to 4.62 % | 0.39 to 4.34 % |
 | IBIAS peak, en step | at most 2.0 uA | 1.5 uA | 0.96 to 1.32 uA | 1.06 to 1.19 uA |
-| start from en, pins 0000 and 1111 | at most 50 us | 30 us | 12.4 to 25.7 us | 12.1 to 21.7 us |
+| start from en, pins 0000 and 1111 | at most 50 us | 30 us | 12.5 to 25.7 us | 12.5 to 21.7 us |
 | starter release | 0.37 to 0.545 V | | 0.403 to 0.516 V | 0.413 to 0.507 V |
 | starter current after release | at most 0.2 uA | 0.1 uA | 0.094 to 0.139 uA | 0.104 to 0.126 uA |
+| injector current, core nearly off, -40 C, 1.08 V | at least 0.5 uA | | 1.56 to 2.09 uA | |
 | phase margin | at least 55 deg | 65 deg | 63.8 to 80.8 deg | 63.8 to 75.4 deg |
 
-The model testbench derived its parameters again in the same run and gave an agreement with the transistors of 0.15 to 0.19 mV (limit 3 mV), a model VREF of 0.6015 V at tt and an IBIAS difference of 0.025 to 0.033 % (limit 0.5 %). VREF after the en start was 0.561 to 0.638 V (0.52 to 0.68 V). VREF after a 1 ms ramp with a 2.1 mV amplifier offset of either sign was 0.573 to 0.630 V (0.5 to 0.7 V), the start-up at code 1111 and -40 C over the 30 mismatch samples ended at 0.621 to 0.650 V (0.52 to 0.68 V), the supply current with en low at 85 C was 2.5 to 15.7 nA (at most 50 nA), and the closed trim switches 62 to 214 Ohm (at most 300 Ohm). The trim steps were 0.787 to 0.802 % (0.7 to 0.9 %), the least rejection at 3, 10 and 30 kHz 36.8 dB (at least 34 dB), and the trim register's testbench, reset test, slack (0.425 and 0.148 ns) and violations (0) met their rows. The five planted faults had not been reported by that run when these figures were taken. That run's signoff/sbgr.toml specification check passed 32 of its 33 items; the one left is start_release, whose run at fast_hot, -40 C, 1.08 V stopped numerically before c7a4ee6. The same run's start_window testbench, before c7a4ee6, gave a release of 0.401 to 0.513 V in 11 of its 12 runs.
+The model testbench derived its parameters again in the same run and gave an agreement with the transistors of 0.15 to 0.19 mV (limit 3 mV), a model VREF of 0.6015 V at tt and an IBIAS difference of 0.024 to 0.033 % (limit 0.5 %). VREF after the en start was 0.561 to 0.638 V (0.52 to 0.68 V). VREF after a 1 ms ramp with a 2.1 mV amplifier offset of either sign was 0.573 to 0.630 V (0.5 to 0.7 V), the start-up at code 1111 and -40 C over the 30 mismatch samples ended at 0.621 to 0.650 V (0.52 to 0.68 V), the supply current with en low at 85 C was 2.5 to 15.7 nA (at most 50 nA), and the closed trim switches 62 to 214 Ohm (at most 300 Ohm). The drift over the 30 mismatch samples was 5.0 to 69.2 ppm/C (stretch row, at most 100 ppm/C), with every sample measured, and the bias-current drift 130 to 160 ppm/C (stretch row, at most 300 ppm/C). The trim steps were 0.787 to 0.803 % (0.7 to 0.9 %), the least rejection at 3, 10 and 30 kHz 36.8 dB (at least 34 dB), and the trim register's testbench, reset test, slack (0.425 and 0.148 ns) and violations (0) met their rows. The five planted faults were each caught.
 
-The drawn core (signoff/sbgr_core.toml, kind analog) ended SIGNOFF PASS in the same CI run: zero DRC errors in the PDK's KLayout deck, an LVS match, extraction, VREF at code 0 with the core extracted at every corner inside 0.582 to 0.618 V, the layout fault caught by LVS, a worst LU.b distance of 3.45 um (limit 20 um), no wide-metal spacing violation, and centroid offsets of at most 0.019 um (limit 0.1 um). The core is 146.9 by 320.8 um and was not changed.
+The drawn core (signoff/sbgr_core.toml, kind analog) ended SIGNOFF PASS in the same run: zero DRC errors in the PDK's KLayout deck, an LVS match, extraction, VREF at code 0 with the core extracted of 0.5990 to 0.6038 V at the three corners (0.582 to 0.618 V), the layout fault caught by LVS, a worst LU.b distance of 3.45 um (limit 20 um), no wide-metal spacing violation, and centroid offsets of at most 0.019 um (limit 0.1 um). The core is 146.9 by 320.8 um.
 
 ![sbgr_core](doc/sbgr_core_layout.png)
 
 ## Open items
 
-signoff/pending is empty: every row of the three configurations is met in the runs named above, and the skewed release of the first starter is met by the present one (0.500 V at sf, -40 C, 1.32 V and 0.413 V at fs, 85 C, 1.08 V).
+signoff/pending is empty: every row of the three configurations is met in the run named above.
 
 Open, with their reasons:
 
-- A whole `.ci/run` has not yet ended on the latest commit. The run of d008323 failed signoff/sbgr_skew.toml on two start_window runs that stopped numerically at -40 C, which c7a4ee6 mends in the testbench; that configuration alone then passed on b761e72. That run took more than 45 minutes of its 8 cores while other simulations shared the machine, against 31 minutes for the run before the wake-up change; the added rows, the configuration of crossed corners and the tighter charge tolerance (chgtol=1e-16) all add to it. Its time on an idle machine is not yet measured.
+- `.ci/run` takes 35.1 minutes and 14,372 CPU seconds on 8 cores, against the aim of 30 minutes (25 minutes as target) and 12,000 s. Most of what is left is the starter's switching during every power-up (doc/notes/ci_time.md).
+- The reference can rest in a partial state after a short en pulse, and the starter's re-arm threshold is set by the NMOS-to-PMOS skew rather than by design; supply dips with a fast return drive VREF up to 23 % high when hot. No row holds these yet.
 - Targets above the limits that are missed: the 65 degree phase margin at fast_hot (63.8 deg), the 45 dB rejection at slow_cold (43.6 dB), the 1.0 % spread (1.36 %), and the 0.1 uA target of the starter's current after release (0.094 to 0.139 uA). doc/notes/loop_margins.md, doc/notes/drift_mismatch.md and doc/notes/starter.md record the attempts.
-- The starter's release over the 30 mismatch samples was not run for the new starter.
-- In the same CI run the drift testbench of mismatch sample 20 stopped with a timestep too small at 10 us of its power-up, so the stretch row drift_mismatch has no figure there; it gates nothing, and its other 29 samples and the three corners ran.
+- The starter's release over the 30 mismatch samples was not run for the present starter.
 
 ## Use
 
@@ -68,11 +69,11 @@ The main job draws the core and runs the operating-point testbench at tt with th
 
     make op
 
-The tests (the measurement code, the model bench's reader and fits, the model itself, the logic bench script, the flow's report reader, the datasheet and crossings scripts, the rule script and the netlists) run with:
+The tests (the measurement code, the judgement of settled points, the model bench's reader and fits, the model itself, the logic bench script, the flow's report reader, the datasheet, crossings and run-time scripts, the rule script and the netlists) run with:
 
     make test
 
-`make signoff` runs the three sign-off configurations, as CI does in `.ci/run`, and `make datasheet` then draws doc/plots/ from that run. `make logic` runs the trim register's testbench and reset test in Icarus, `make flow` the register's OpenROAD flow (about a minute), `make layout` writes build/layout/sbgr_core.gds, `make layout-png` the layout plot, `make skew` the crossed corners of signoff/sbgr_skew.toml followed by doc/crossings.md from that run's table, and `make mismatch-groups` the mismatch decomposition.
+`make signoff` runs the three sign-off configurations, as CI does in `.ci/run`, and `make datasheet` then draws doc/plots/ from that run. `.ci/run` ends with the wall and CPU time of each configuration and the wall time of every testbench run (doc/run_times.py). `make logic` runs the trim register's testbench and reset test in Icarus, `make flow` the register's OpenROAD flow (about a minute), `make layout` writes build/layout/sbgr_core.gds, `make layout-png` the layout plot, `make skew` the crossed corners of signoff/sbgr_skew.toml followed by doc/crossings.md from that run's table, and `make mismatch-groups` the mismatch decomposition.
 
 The model (model/sbgr_model.sv) takes its parameters from a file named by `+sbgr_params=FILE`. The model testbench of the sign-off writes one for each corner as build/signoff/sbgr/spec/model/CORNER/params.txt. Its ports and parameters are listed in the datasheet.
 
@@ -82,7 +83,7 @@ The model (model/sbgr_model.sv) takes its parameters from a file named by `+sbgr
 |---|---|
 | circuits/ | one subcircuit a block: sbgr_core (typed out by gen_core.py), sbgr_amp, sbgr_start, sbgr_out, and the top sbgr |
 | layout/ | the KLayout script of the drawn core, its plot, and the own LU.b and wide-metal measurement |
-| benches/ | ngspice testbenches, one a figure group, the shared fixture and the mismatch decomposition, and in benches/logic the Icarus testbenches of the trim register with their script |
+| benches/ | ngspice testbenches, one a figure group, the command testbenches op, drift and model with the settling code they share (simulate.py), the shared fixture and the mismatch decomposition, and in benches/logic the Icarus testbenches of the trim register with their script |
 | rtl/ | the trim register sbgr_trim |
 | model/ | the real-number model sbgr_model |
 | measure/ | the Python code that turns testbench data into figures |

@@ -51,46 +51,48 @@ VREF must be buffered before any resistive load. The ADC must not use VREF befor
 
 ## Electrical characteristics
 
-The figures come from three runs, named in the last column. A is the `.ci/run` of commit d008323 on a clean clone, whose sign-off of signoff/sbgr.toml had not reached every row when this table was written. B is `signoff sim` of the start_window testbench on commit c7a4ee6. C is the release run of commit 914429d, before the wake-up change; its rows have not been run again on the present circuits and are kept as a guide only. In every run sbgr_core was drawn and extracted (capacitance only) and sbgr_amp, sbgr_start and sbgr_out were simulated as schematics. Least and greatest are taken over the corners tt (1.2 V, 27 C), slow_cold (ss, wcs, 1.08 V, -40 C) and fast_hot (ff, bcs, 1.32 V, 85 C) and over the temperatures or codes each row names. Typical is the tt figure. Transistors means the whole circuit with the core extracted, and model means the real-number model with parameters from block simulations in the same run.
+The figures come from the `.ci/run` of commit 55c9339 on a clean clone, in which every configuration ended SIGNOFF PASS. sbgr_core was drawn and extracted (capacitance only) and sbgr_amp, sbgr_start and sbgr_out were simulated as schematics. Least and greatest are taken over the corners tt (1.2 V, 27 C), slow_cold (ss, wcs, 1.08 V, -40 C) and fast_hot (ff, bcs, 1.32 V, 85 C) and over the temperatures or codes each row names. Typical is the tt figure. Transistors means the whole circuit with the core extracted, and model means the real-number model with parameters from block simulations in the same run.
 
 | parameter | condition | least | typical | greatest | unit | limit | from |
 |---|---|---|---|---|---|---|---|
-| VREF | code 0, each corner at its own supply and temperature | 0.5990 | 0.6015 | 0.6038 | V | 0.582 to 0.618; 0.594 to 0.606 at tt | transistors, A |
-| IBIAS | into the NMOS diode load, 1.2 V, -40 to 85 C | 0.931 | 1.028 | 1.146 | uA | 0.95 to 1.05 at tt, 27 C | transistors, A |
-| supply current | 1.2 V, 27 C, bias output loaded | | 6.22 | | uA | at most 12 | transistors, A |
-| supply current, en low | 85 C | 0.0025 | 0.0055 | 0.0157 | uA | at most 0.05 | transistors, A |
-| VREF spread, sigma/mean | 30 mismatch samples, tt | | 1.36 | | % | at most 2 | transistors, A |
-| VREF drift, box method | -40 to 85 C, 1.2 V | 7.0 | 7.0 | 23.5 | ppm/C | at most 75 | transistors, A |
-| VREF drift over mismatch | 30 samples, tt | 3.7 | | 77.8 | ppm/C | at most 100 (stretch) | transistors, C |
-| IBIAS drift, box method | -40 to 85 C, 1.2 V | 130 | 147 | 160 | ppm/C | at most 300 (stretch) | transistors, A |
-| line regulation | 1.08 to 1.32 V, at -40 and 85 C | 0.34 | 0.37 to 0.63 | 0.70 | mV | at most 2 | transistors, A |
-| supply rejection | 10 kHz | 43.6 | 46.0 | 46.9 | dB | at least 34 | transistors, A |
-| supply rejection | 3, 10 and 30 kHz, worst | | 36.8 | | dB | at least 34 | transistors, A |
-| supply rejection | 100 kHz, 300 kHz, 1 MHz | | 28.7, 27.0, 28.6 | | dB | | transistors, C |
-| loop phase margin | | 63.8 | 69.3 | 80.8 | deg | at least 55 | transistors, A |
-| loop unity-gain frequency | | 58.7 | 63.9 | 75.3 | kHz | | transistors, A |
-| start-up time | 10 us ramp, from vdd at 1.08 V to VREF within 1 %, at -40 and 85 C | 12.5 | 16.9 to 18.2 | 27.1 | us | at most 50 | transistors, A |
-| VREF peak above its final value | 10 us ramp and en step, pins 0000 and 1111, at -40 and 85 C, and at the five crossed corners | 0.27 | | 4.62 | % | at most 10 | transistors, A |
-| IBIAS peak | as above | 0.96 | | 1.34 | uA | at most 2.0 | transistors, A |
-| start time from en | settled supply, codes -8 and +7, at -40 and 85 C | 12.4 | 16.1 to 20.6 | 25.7 | us | at most 50 | transistors, A |
-| starter release | VREF of the core when the injector lets go, at -40 and 85 C, 1.08 and 1.32 V | 0.403 | 0.407 to 0.508 | 0.516 | V | 0.37 to 0.545 | transistors, B |
-| starter current after release | at VREF = 0.6 V | 0.094 | 0.105 to 0.123 | 0.139 | uA | at most 0.2 | transistors, B |
-| trim step | adjacent codes, tt | 0.787 | | 0.802 | % of VREF0 | 0.7 to 0.9 | transistors, A |
-| trim reach | codes -8 and +7, tt | -6.34 | | +5.53 | % of VREF0 | | transistors, C |
-| closed trim switches | pins 0000, at -40 and 85 C, 1.08 and 1.32 V | 62 | 72 to 173 | 214 | Ohm | at most 300 | transistors, A |
-| model VREF | code 0, 1.2 V, 27 C | | 0.6015 | | V | 0.594 to 0.606 at tt | model, A |
-| model VREF against transistors | largest difference, -40 to 85 C, 1.2 V, code 0 | 0.15 | 0.16 | 0.19 | mV | at most 3 | model and transistors, A |
-| model IBIAS against transistors | largest difference, -40 to 85 C, 1.2 V | 0.025 | 0.026 | 0.033 | % | at most 0.5 | model and transistors, A |
+| VREF | code 0, each corner at its own supply and temperature | 0.5990 | 0.6015 | 0.6038 | V | 0.582 to 0.618; 0.594 to 0.606 at tt | transistors |
+| IBIAS | into the NMOS diode load, 1.2 V, -40 to 85 C | 0.931 | 1.028 | 1.146 | uA | 0.95 to 1.05 at tt, 27 C | transistors |
+| supply current | 1.2 V, 27 C, bias output loaded | | 6.22 | | uA | at most 12 | transistors |
+| supply current, en low | 85 C | 0.0025 | 0.0055 | 0.0157 | uA | at most 0.05 | transistors |
+| VREF spread, sigma/mean | 30 mismatch samples, tt | | 1.36 | | % | at most 2 | transistors |
+| VREF drift, box method | -40 to 85 C, 1.2 V | 7.1 | 7.1 | 23.6 | ppm/C | at most 75 | transistors |
+| VREF drift over mismatch | 30 samples, tt | 5.0 | | 69.2 | ppm/C | at most 100 (stretch) | transistors |
+| IBIAS drift, box method | -40 to 85 C, 1.2 V | 130 | 147 | 160 | ppm/C | at most 300 (stretch) | transistors |
+| line regulation | 1.08 to 1.32 V, at -40 and 85 C | 0.34 | 0.37 to 0.63 | 0.70 | mV | at most 2 | transistors |
+| supply rejection | 10 kHz | 43.6 | 46.0 | 46.9 | dB | at least 34 | transistors |
+| supply rejection | 3, 10 and 30 kHz, worst | | 36.8 | | dB | at least 34 | transistors |
+| supply rejection | 100 kHz, 300 kHz, 1 MHz | | 29.3, 29.5, 31.5 | | dB | | transistors |
+| loop phase margin | | 63.8 | 69.3 | 80.8 | deg | at least 55 | transistors |
+| loop unity-gain frequency | | 58.7 | 63.9 | 75.3 | kHz | | transistors |
+| start-up time | 10 us ramp, from vdd at 1.08 V to VREF within 1 %, at -40 and 85 C | 12.5 | 16.9 to 18.2 | 27.1 | us | at most 50 | transistors |
+| VREF peak above its final value | 10 us ramp and en step, pins 0000 and 1111, at -40 and 85 C, and at the five crossed corners | 0.27 | | 4.62 | % | at most 10 | transistors |
+| IBIAS peak | as above | 0.96 | | 1.34 | uA | at most 2.0 | transistors |
+| start time from en | settled supply, codes -8 and +7, at -40 and 85 C | 12.5 | 16.1 to 20.6 | 25.7 | us | at most 50 | transistors |
+| starter release | VREF of the core when the injector lets go, at -40 and 85 C, 1.08 and 1.32 V | 0.403 | 0.407 to 0.508 | 0.516 | V | 0.37 to 0.545 | transistors |
+| starter current after release | at VREF = 0.6 V | 0.094 | 0.105 to 0.123 | 0.139 | uA | at most 0.2 | transistors |
+| injector current | gate net held, core nearly off, -40 C, 1.08 V | 1.56 | 1.81 | 2.09 | uA | at least 0.5 | transistors |
+| trim step | adjacent codes, tt | 0.787 | | 0.803 | % of VREF0 | 0.7 to 0.9 | transistors |
+| trim reach | codes -8 and +7, tt | -6.35 | | +5.54 | % of VREF0 | | transistors |
+| closed trim switches | pins 0000, at -40 and 85 C, 1.08 and 1.32 V | 62 | 72 to 173 | 214 | Ohm | at most 300 | transistors |
+| model VREF | code 0, 1.2 V, 27 C | | 0.6015 | | V | 0.594 to 0.606 at tt | model |
+| model VREF against transistors | largest difference, -40 to 85 C, 1.2 V, code 0 | 0.15 | 0.16 | 0.19 | mV | at most 3 | model and transistors |
+| model IBIAS against transistors | largest difference, -40 to 85 C, 1.2 V | 0.024 | 0.026 | 0.033 | % | at most 0.5 | model and transistors |
 
 ## Typical curves
 
-The plots are drawn by `make datasheet` (doc/datasheet.py) from one run. Those below come from run C, before the wake-up change, and doc/plots/figures.md lists that run folder and the key numbers of every curve. The start-up plot therefore still shows the first design's overshoot.
+The plots are drawn by `make datasheet` (doc/datasheet.py) from one run. Those below come from the same CI run, and doc/plots/figures.md lists its run folder and the key numbers of every curve.
 
 ![VREF against temperature](plots/vref_temperature.png)
 ![VREF against temperature over mismatch](plots/vref_temperature_mismatch.png)
 ![IBIAS against temperature](plots/ibias_temperature.png)
 ![VREF against supply](plots/vref_supply.png)
 ![start-up](plots/startup.png)
+![wake-up](plots/wakeup.png)
 ![supply rejection](plots/psrr_frequency.png)
 ![loop gain](plots/loop_gain.png)
 ![trim transfer](plots/trim.png)
@@ -112,15 +114,13 @@ R2 is 125 units at code 0, with 117 fixed from vref to s3 and segments of 8, 4, 
 
 With en high, the reference starts from a supply ramp. The starter replicates the core current with copies of a core source into rppd resistors and compares it with a quarter of vdd from four matched PMOS diodes. Below the trip point it sinks current from the gate node of the PMOS sources, fading as the current approaches the trip point, and holds the amplifier's o1 on a replica of the output stage, so the output device already carries its running current when the starter lets go. About 1 us after the release the amplifier takes over. The release lies at about 0.38 x vdd expressed as VREF at code 0. After the release the starter draws about 0.1 uA. Raising en on a settled supply starts the reference in the same way, and with en low every branch is off.
 
-A wake-up from the 10 us supply ramp or from en on a settled supply takes VREF to at most 4.7 % above its final value and IBIAS to at most 1.35 uA, at every sign-off corner and crossed corner at -40 and 85 C with pins 0000 and 1111 (the `.ci/run` of commit d008323, core extracted). The plot shows VREF and IBIAS after the supply ramp at slow_cold, -40 C and fast_hot, 85 C. In hand runs at slow_cold and -40 C the starter re-armed once after its first release before the loop held (doc/notes/wake_up.md).
-
-The wake-up plot (plots/wakeup.png, VREF and IBIAS against time at slow_cold, -40 C and fast_hot, 85 C, pins 0000 and 1111) is drawn by `make datasheet` from a complete run of signoff/sbgr.toml and has not been drawn yet, because no run of the present circuits has completed.
+A wake-up from the 10 us supply ramp or from en on a settled supply takes VREF to at most 4.7 % above its final value and IBIAS to at most 1.35 uA, at every sign-off corner and crossed corner at -40 and 85 C with pins 0000 and 1111 (the `.ci/run` of commit 55c9339, core extracted). The wake-up plot shows VREF and IBIAS after the supply ramp at slow_cold, -40 C and fast_hot, 85 C, pins 0000 and 1111. In hand runs at slow_cold and -40 C the starter re-armed once after its first release before the loop held (doc/notes/wake_up.md).
 
 ## Drawn core
 
 ![sbgr_core](sbgr_core_layout.png)
 
-sbgr_core is drawn by layout/sbgr_core.py with the PDK's PCells and measures 146.9 by 320.8 um. The 12 by 12 npn13G2 array holds Q1's 16 units in common centroid among Q2's 128 with a ring of dummies. MP1 to MP4 sit in one row in two halves each with end dummies, and the rppd units form one array with the four half-dividers on one centroid. signoff/sbgr_core.toml checks the drawn core with the PDK's DRC and LVS, extracts it and simulates VREF with it at every corner. Its own run with `--release` on the same commit ended SIGNOFF PASS: no DRC error in the PDK's KLayout deck, an LVS match, VREF at code 0 of 0.5992 to 0.6040 V with the core extracted (limit 0.582 to 0.618 V), a worst LU.b distance of 3.45 um (limit 20 um) and no wide-metal spacing violation by the project's own measurement, and centroid offsets of at most 0.019 um (limit 0.1 um).
+sbgr_core is drawn by layout/sbgr_core.py with the PDK's PCells and measures 146.9 by 320.8 um. The 12 by 12 npn13G2 array holds Q1's 16 units in common centroid among Q2's 128 with a ring of dummies. MP1 to MP4 sit in one row in two halves each with end dummies, and the rppd units form one array with the four half-dividers on one centroid. signoff/sbgr_core.toml checks the drawn core with the PDK's DRC and LVS, extracts it and simulates VREF with it at every corner. In the CI run of 55c9339 it ended SIGNOFF PASS: no DRC error in the PDK's KLayout deck, an LVS match, VREF at code 0 of 0.5990 to 0.6038 V with the core extracted (limit 0.582 to 0.618 V), a worst LU.b distance of 3.45 um (limit 20 um) and no wide-metal spacing violation by the project's own measurement, and centroid offsets of at most 0.019 um (limit 0.1 um).
 
 ## Real-number model
 
@@ -172,7 +172,7 @@ The register is synthesised and routed by the OpenROAD flow of the PDK's standar
 | output delay of t3..t0 | 0 to 4.0 ns, 10 fF load |
 | clock uncertainty | 0.2 ns setup, 0.05 ns hold |
 
-In the release run the routed register had a worst slack of 0.425 ns at the slow corner and 0.148 ns at the fast corner, both from hold (setup slack 11.4 and 11.6 ns), and no routing, antenna and DRC violations. The density and fill rules of the flow's KLayout deck are left out of that count, because the block carries no fill of its own and they are judged on the chip after its fill. The flow's own LVS was not run.
+In the CI run of 55c9339 the routed register had a worst slack of 0.425 ns at the slow corner and 0.148 ns at the fast corner, both from hold, and no routing, antenna and DRC violations. The density and fill rules of the flow's KLayout deck are left out of that count, because the block carries no fill of its own and they are judged on the chip after its fill. The flow's own LVS was not run.
 
 ### Verification
 
