@@ -9,8 +9,8 @@ os.environ.setdefault("OMP_NUM_THREADS", "1")
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from measure import MeasureError, drift
-from simulate import environment, settle, stop_all
+from measure import drift
+from simulate import command, environment, settle
 
 TEMPS = [-40, -30, -20, -10, 0, 10, 20, 30, 40, 50, 60, 70, 80, 85]
 PINS = 8
@@ -34,10 +34,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (MeasureError, OSError, ValueError) as failure:
-        print(f"drift: {failure}", file=sys.stderr)
-        sys.exit(1)
-    finally:
-        stop_all()
+    command(main, "drift")

@@ -14,8 +14,8 @@ import numpy as np
 
 from measure import MeasureError, startup
 from measure import model as sbgr
-from simulate import (bias_load, deck, environment, finish, run, settle_finish, settle_start, start,
-                      stop_all, surroundings)
+from simulate import (bias_load, command, deck, environment, finish, run, settle_finish, settle_start,
+                      start, surroundings)
 
 TEMPS = [-40, -20, 0, 27, 45, 65, 85]
 SWEEP_VDD = 1.2
@@ -252,10 +252,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (MeasureError, OSError, ValueError) as failure:
-        print(f"model: {failure}", file=sys.stderr)
-        sys.exit(1)
-    finally:
-        stop_all()
+    command(main, "model")

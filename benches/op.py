@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from measure import MeasureError
-from simulate import environment, settle, stop_all
+from simulate import command, environment, settle
 
 PINS = 8
 
@@ -31,10 +31,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (MeasureError, OSError, ValueError) as failure:
-        print(f"op: {failure}", file=sys.stderr)
-        sys.exit(1)
-    finally:
-        stop_all()
+    command(main, "op")

@@ -1,5 +1,6 @@
 import os
 import subprocess
+import sys
 from pathlib import Path
 
 from measure import MeasureError, settled
@@ -57,6 +58,17 @@ def stop_all():
     for process in RUNNING:
         if process.poll() is None:
             process.kill()
+
+
+def command(main, name):
+    """Runs a command testbench, which exits non-zero with its reason when a simulation fails."""
+    try:
+        main()
+    except (MeasureError, OSError, ValueError) as failure:
+        print(f"{name}: {failure}", file=sys.stderr)
+        sys.exit(1)
+    finally:
+        stop_all()
 
 
 def deck(title, header, netlist, body):
