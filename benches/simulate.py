@@ -100,7 +100,6 @@ def surroundings(netlist=None):
     return f"{leaves}.include {ROOT}/circuits/sbgr.spice\n{text}"
 
 
-
 # the whole circuit settled at a list of conditions, each (label, temperature, supply, pins)
 
 def condition_lines(conditions, index):
