@@ -85,6 +85,35 @@ Running three configurations at once does not cost CPU time by itself. One power
 
 The three costliest testbenches were drift (17,300 s), the start-up from the ramp in signoff/sbgr.toml (4,400 s) and op (3,700 s) before, and drift (5,063 s), the start-up in signoff/sbgr.toml (3,093 s) and the start-up in signoff/sbgr_skew.toml (1,665 s) after. Sample 20 of drift_mismatch gave 5.74 ppm/C, and the row gave 4.96 to 69.17 ppm/C over all 30 samples.
 
+The `.ci/run` of commit e391508, which shares every deck, circuit and configuration row with 55c9339 and differs only in how the command testbenches exit on a failure, ran on a clean clone with an empty HOME on an otherwise idle machine. Every configuration ended SIGNOFF PASS with a values.csv equal to that of 55c9339 line for line, in 1,939 s (32.3 minutes): signoff/sbgr.toml 1,839 s (1,658 s of rows, 179 s of faults), signoff/sbgr_skew.toml 614 s and signoff/sbgr_core.toml 255 s. Its CPU seconds were 11,010 for signoff/sbgr.toml, 2,149 for signoff/sbgr_skew.toml, 155 for signoff/sbgr_core.toml and 13,499 for the whole run. The wall time of its testbench runs:
+
+| configuration | bench | runs | seconds | longest run |
+|---|---|---|---|---|
+| sbgr | drift | 33 | 4,735 | 646 |
+| sbgr | startup | 48 | 2,791 | 143 |
+| sbgr_skew | startup | 15 | 1,660 | 155 |
+| sbgr_skew | en_start | 10 | 1,046 | 131 |
+| sbgr_skew | loop | 5 | 944 | 229 |
+| sbgr | op | 33 | 903 | 233 |
+| sbgr | loop | 3 | 712 | 261 |
+| sbgr | en_start | 12 | 655 | 72 |
+| sbgr | model | 3 | 615 | 294 |
+| sbgr | start_window | 12 | 584 | 71 |
+| sbgr_skew | start_window | 5 | 578 | 127 |
+| sbgr | line | 6 | 559 | 117 |
+| sbgr | start_offset | 12 | 452 | 74 |
+| sbgr | psrr | 3 | 346 | 149 |
+| sbgr_core | op | 3 | 255 | 236 |
+| sbgr | flow | 1 | 105 | 105 |
+| sbgr | psrr_sweep | 1 | 101 | 101 |
+| sbgr | trim | 1 | 62 | 62 |
+| sbgr | pd | 3 | 6 | 2 |
+| sbgr | trim_switch | 12 | 5 | 1 |
+| sbgr_core | rules | 1 | 3 | 3 |
+| sbgr_core | centroids | 1 | 2 | 2 |
+| sbgr | logic | 1 | 0 | 0 |
+| all | | 224 | 17,117 | |
+
 ## Figures before and after
 
 Every row, corner, mismatch sample and fault of 636dd27 is in the same configuration, and two rows were added (start_inject, model_ibias_typical). The figures of each run of 55c9339's CI run were set against a run of 636dd27's signoff/sbgr.toml on this machine (`signoff run --only spec`, core extracted). That run's drift testbench took more than its time limit at 14 of its 33 runs, with the machine loaded, so drift is compared at 19 runs. Its start-up testbench reached 33 of 48 runs and its start_offset testbench 10 of 12, and its pd, start_window, trim, psrr_sweep and trim_switch runs and the skew and core configurations were not reached, so those are compared from the runs named in doc/notes/tone_benches.md and doc/notes/trim_transfer.md or not at all, as the table says.
@@ -107,4 +136,4 @@ The largest change of a figure is the drift of mismatch sample 5, 17.58 ppm/C be
 
 ## Not reached
 
-The run took 35.1 minutes and 14,372 CPU seconds, against 30 minutes (target 25) and 12,000 s. Nearly all of the rest is power-ups: about 8,000 Newton iterations each, whatever the step limit, because the starter's comparator switches many times during the ramp and at its release. The start-up, en-start, release-window, start_offset and loop testbenches and every fallback of drift, op and model pay it, about 170 times in a run. A starter whose decisions are final, with hysteresis, removes that switching, and the time of CI is to be measured again once it is built.
+The run on the idle machine took 32.3 minutes and 13,499 CPU seconds, against 30 minutes (target 25) and 12,000 s. Nearly all of the rest is power-ups: about 8,000 Newton iterations each, whatever the step limit, because the starter's comparator switches many times during the ramp and at its release. The start-up, en-start, release-window, start_offset and loop testbenches and every fallback of drift, op and model pay it, about 170 times in a run. A starter whose decisions are final, with hysteresis, removes that switching, and the time of CI is to be measured again once it is built.
