@@ -14,7 +14,7 @@ sbgr is a 0.600 V voltage reference with a 1.0 uA bias-current output for the AD
 
 ## Results
 
-Every figure below comes from the `.ci/run` of commit 55c9339 on a clean clone beside a read-only copy of shared, with an empty HOME, which ended SIGNOFF PASS in all three configurations in 35.1 minutes on 8 cores. The `.ci/run` of e391508, with the same testbenches and circuits, gave every figure unchanged on an otherwise idle machine in 32.3 minutes and 13,499 CPU seconds (doc/notes/ci_time.md). The rows ran with sbgr_core drawn and extracted (capacitance only) and the other three blocks as schematics, at the corners tt (1.2 V, 27 C), slow_cold (ss, wcs, 1.08 V, -40 C) and fast_hot (ff, bcs, 1.32 V, 85 C); signoff marks them "on the schematic". The mismatch rows ran 30 fixed-seed samples at tt. The range gives the least and greatest value over the corners and the temperatures and codes each row names.
+Every figure below comes from the `.ci/run` of commit 55c9339 on a clean clone beside a read-only copy of shared, with an empty HOME, which ended SIGNOFF PASS in all three configurations in 35.1 minutes on 8 cores. The `.ci/run` of e391508, with the same testbenches and circuits, gave every figure unchanged on an otherwise idle machine in 32.3 minutes and 13,498 CPU seconds (doc/notes/ci_time.md). The rows ran with sbgr_core drawn and extracted (capacitance only) and the other three blocks as schematics, at the corners tt (1.2 V, 27 C), slow_cold (ss, wcs, 1.08 V, -40 C) and fast_hot (ff, bcs, 1.32 V, 85 C); signoff marks them "on the schematic". The mismatch rows ran 30 fixed-seed samples at tt. The range gives the least and greatest value over the corners and the temperatures and codes each row names.
 
 | figure | limit | result | worst case |
 |---|---|---|---|
@@ -56,7 +56,7 @@ signoff/pending is empty: every row of the three configurations is met in the ru
 
 Open, with their reasons:
 
-- `.ci/run` takes 32.3 minutes and 13,499 CPU seconds on 8 cores, against the aim of 30 minutes (25 minutes as target) and 12,000 s. Most of what is left is the starter's switching during every power-up (doc/notes/ci_time.md).
+- `.ci/run` takes 32.3 minutes and 13,498 CPU seconds on 8 cores, against the aim of 30 minutes (25 minutes as target) and 12,000 s. Most of what is left is the starter's switching during every power-up (doc/notes/ci_time.md).
 - The reference can rest in a partial state after a short en pulse, and the starter's re-arm threshold is set by the NMOS-to-PMOS skew rather than by design; supply dips with a fast return drive VREF up to 23 % high when hot. No row holds these yet.
 - Targets above the limits that are missed: the 65 degree phase margin at fast_hot (63.8 deg), the 45 dB rejection at slow_cold (43.6 dB), the 1.0 % spread (1.36 %), and the 0.1 uA target of the starter's current after release (0.094 to 0.139 uA). doc/notes/loop_margins.md, doc/notes/drift_mismatch.md and doc/notes/starter.md record the attempts.
 - The starter's release over the 30 mismatch samples was not run for the present starter.

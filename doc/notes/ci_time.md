@@ -85,7 +85,7 @@ Running three configurations at once does not cost CPU time by itself. One power
 
 The three costliest testbenches were drift (17,300 s), the start-up from the ramp in signoff/sbgr.toml (4,400 s) and op (3,700 s) before, and drift (5,063 s), the start-up in signoff/sbgr.toml (3,093 s) and the start-up in signoff/sbgr_skew.toml (1,665 s) after. Sample 20 of drift_mismatch gave 5.74 ppm/C, and the row gave 4.96 to 69.17 ppm/C over all 30 samples.
 
-The `.ci/run` of commit e391508, which shares every deck, circuit and configuration row with 55c9339 and differs only in how the command testbenches exit on a failure, ran on a clean clone with an empty HOME on an otherwise idle machine. Every configuration ended SIGNOFF PASS with a values.csv equal to that of 55c9339 line for line, in 1,939 s (32.3 minutes): signoff/sbgr.toml 1,839 s (1,658 s of rows, 179 s of faults), signoff/sbgr_skew.toml 614 s and signoff/sbgr_core.toml 255 s. Its CPU seconds were 11,010 for signoff/sbgr.toml, 2,149 for signoff/sbgr_skew.toml, 155 for signoff/sbgr_core.toml and 13,499 for the whole run. The wall time of its testbench runs:
+The `.ci/run` of commit e391508, which shares every deck, circuit and configuration row with 55c9339 and differs only in how the command testbenches exit on a failure, ran on a clean clone with an empty HOME on an otherwise idle machine. Every configuration ended SIGNOFF PASS with a values.csv equal to that of 55c9339 line for line, in 1,939 s (32.3 minutes): signoff/sbgr.toml 1,839 s (1,658 s of rows, 179 s of faults), signoff/sbgr_skew.toml 614 s and signoff/sbgr_core.toml 255 s. Its CPU seconds were 10,990 for signoff/sbgr.toml, 2,149 for signoff/sbgr_skew.toml, 155 for signoff/sbgr_core.toml and 13,498 for the whole run. The wall time of its testbench runs:
 
 | configuration | bench | runs | seconds | longest run |
 |---|---|---|---|---|
@@ -136,4 +136,4 @@ The largest change of a figure is the drift of mismatch sample 5, 17.58 ppm/C be
 
 ## Not reached
 
-The run on the idle machine took 32.3 minutes and 13,499 CPU seconds, against 30 minutes (target 25) and 12,000 s. Nearly all of the rest is power-ups: about 8,000 Newton iterations each, whatever the step limit, because the starter's comparator switches many times during the ramp and at its release. The start-up, en-start, release-window, start_offset and loop testbenches and every fallback of drift, op and model pay it, about 170 times in a run. A starter whose decisions are final, with hysteresis, removes that switching, and the time of CI is to be measured again once it is built.
+The run on the idle machine took 32.3 minutes and 13,498 CPU seconds, against 30 minutes (target 25) and 12,000 s. Nearly all of the rest is power-ups: about 8,000 Newton iterations each, whatever the step limit, because the starter's comparator switches many times during the ramp and at its release. The start-up, en-start, release-window, start_offset and loop testbenches and every fallback of drift, op and model pay it, about 170 times in a run. A starter whose decisions are final, with hysteresis, removes that switching, and the time of CI is to be measured again once it is built.
