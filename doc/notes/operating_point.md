@@ -10,7 +10,7 @@ The first dc testbenches (drift as a dc sweep of temperature, line as a dc sweep
 
 ## Fix
 
-- The units of Q1 and Q2 were first placed with selft=0. The extraction of the drawn core writes each npn13G2 with its geometry only, so the kit's self-heating is on there, and selft=0 was dropped from the schematic so that both views simulate alike. Every testbench powers up by a transient, which the thermal node does not stall.
+- The units of Q1 and Q2 were first placed with selft=0. The extraction of the drawn core writes each npn13G2 with its geometry only, so the kit's self-heating is on there, and selft=0 was dropped from the schematic so that both views simulate alike. Every testbench powers up by a transient, which the thermal node does not stall, except op and drift, which start from Newton's point and power up wherever it fails (doc/notes/drift_testbench.md).
 - Every run uses gmin=1e-15 and rshunt=1e14 (about 15 pA over all nodes at 0.6 V).
 - drift first ran one power-up transient at each of 14 temperatures and read VREF and IBIAS at its end, after 80 us and later after 60 us. It now starts each temperature from Newton's point and confirms it with a 40 us transient, with a power-up only where that point does not end in the running state (doc/notes/drift_testbench.md), because the 60 us power-up was up to 14 uV short of the settled VREF at some samples and corners. line powers up to the corner's supply, then steps the supply from 1.08 to 1.32 V in 20 mV steps held 40 us each, and reads VREF at the end of each step.
 - psrr and loop first took their operating point from ngspice's transient fallback (`optran 1 1 1 100n 300u 20u`). That state was not a converged Newton point, and at least one corner crossing stopped with "timestep too small" on a bipolar unit. Both now work as described below.
