@@ -47,7 +47,7 @@ with dVBE the difference of the two units' VBE at an area ratio of 8. A third so
 | load on ibias | NMOS diode of the next stage's mirror | | |
 | supply ramp | 10 us from 0 V | | |
 
-VREF must be buffered before any resistive load. The ADC must not use VREF before the start-up time has passed. During a wake-up VREF rises at most 4.7 % above its final value and IBIAS stays below 1.35 uA (Start-up and power-down).
+VREF must be buffered before any resistive load. The ADC must not use VREF before the start-up time has passed. During a wake-up with 2 pF on vref and without mismatch, VREF rises at most 4.7 % above its final value and IBIAS stays below 1.35 uA, while with less capacitance on vref, or with mismatch, the peak rises above 4.7 % at fast_hot (Start-up and power-down).
 
 ## Electrical characteristics
 
@@ -114,7 +114,7 @@ R2 is 125 units at code 0, with 117 fixed from vref to s3 and segments of 8, 4, 
 
 With en high, the reference starts from a supply ramp. The starter replicates the core current with copies of a core source into rppd resistors and compares it with a quarter of vdd from four matched PMOS diodes. Below the trip point it sinks current from the gate node of the PMOS sources, fading as the current approaches the trip point, and holds the amplifier's o1 on a replica of the output stage, so the output device already carries its running current when the starter lets go. About 1 us after the release the amplifier takes over. The release lies at about 0.38 x vdd expressed as VREF at code 0. After the release the starter draws about 0.1 uA. Raising en on a settled supply starts the reference in the same way, and with en low every branch is off.
 
-A wake-up from the 10 us supply ramp or from en on a settled supply takes VREF to at most 4.7 % above its final value and IBIAS to at most 1.35 uA, at every sign-off corner and crossed corner at -40 and 85 C with pins 0000 and 1111 (the `.ci/run` of commit 55c9339, core extracted). The wake-up plot shows VREF and IBIAS after the supply ramp at slow_cold, -40 C and fast_hot, 85 C, pins 0000 and 1111. In hand runs at slow_cold and -40 C the starter re-armed once after its first release before the loop held (doc/notes/wake_up.md).
+A wake-up from the 10 us supply ramp or from en on a settled supply, with 2 pF and one MOS gate on vref and without mismatch, takes VREF to at most 4.7 % above its final value and IBIAS to at most 1.35 uA at every sign-off corner and crossed corner at -40 and 85 C with pins 0000 and 1111 (the `.ci/run` of commit 55c9339, core extracted), while with less capacitance on vref, or with mismatch, the peak rises above 4.7 % at fast_hot (after the ramp at 85 C, 5.95 % at pins 0000 with the gate alone on vref, and up to 4.82 % over 10 mismatch samples at pins 1000 with 2 pF, in hand runs of the start-up testbench with the core extracted). The wake-up plot shows VREF and IBIAS after the supply ramp at slow_cold, -40 C and fast_hot, 85 C, pins 0000 and 1111. In hand runs at slow_cold and -40 C the starter re-armed once after its first release before the loop held (doc/notes/wake_up.md).
 
 ## Drawn core
 
