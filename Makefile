@@ -4,7 +4,7 @@ SKEW_CONFIG := signoff/sbgr_skew.toml
 PYTHON := python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all build layout layout-png op logic test deps signoff flow datasheet skew mismatch-groups clean
+.PHONY: all build layout layout-png op logic test deps signoff flow datasheet skew mismatch-groups start-long en-mismatch clean
 
 all: build layout
 
@@ -58,6 +58,16 @@ skew: build layout deps
 # mismatch on one device group at a time, outside CI
 mismatch-groups: build
 	$(PYTHON) benches/mismatch_groups.py -j 4
+
+# start-up sweeps that CI does not run (signoff/long/sbgr_start_long.toml): the 10 us ramp over the
+# 30 mismatch samples at slow_cold, and the ramp at ff with wcs passives, -40 C and 1.32 V;
+# doc/notes/partial_state.md records the results of both targets, failures too
+start-long: build layout
+	signoff run signoff/long/sbgr_start_long.toml
+
+# en raised on a settled supply over the same 30 samples at slow_cold, pins 1000 and -40 C
+en-mismatch: build layout
+	signoff sim $(SIGNOFF_CONFIG) en_start --corner slow_cold --samples 30 --at code=8 --at temp=-40 --out build/en_mismatch
 
 clean:
 	rm -rf build

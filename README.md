@@ -52,12 +52,13 @@ The drawn core (signoff/sbgr_core.toml, kind analog) ended SIGNOFF PASS in the s
 
 ## Open items
 
-signoff/pending is empty: every row of the three configurations is met in the run named above.
+Every row of the three configurations that CI runs is met in the run named above. signoff/pending holds the rows of signoff/long/sbgr_start_long.toml, which CI does not run (below).
 
 Open, with their reasons:
 
 - `.ci/run` takes 32.3 minutes and 13,498 CPU seconds on 8 cores, against the aim of 30 minutes (25 minutes as target) and 12,000 s. Most of what is left is the starter's switching during every power-up (doc/notes/ci_time.md).
-- The reference can rest in a partial state after a short en pulse, and the starter's re-arm threshold is set by the NMOS-to-PMOS skew rather than by design; supply dips with a fast return drive VREF up to 23 % high when hot. No row holds these yet.
+- The start-up from a ramp can rest in a partial state: at slow_cold over the 30 mismatch samples, pins 1000, four samples had not settled when signoff's 30-minute limit stopped them, and with ff transistors and wcs passives at -40 C and 1.32 V the start takes 50.6 to 53.8 us (limit 50 us). After the release the loop can fall back to a state at VREF 0.12 to 0.16 V, below the starter's re-arm near zero current. These cases are rows of signoff/long/sbgr_start_long.toml (`make start-long`), which CI does not run because its resting samples alone would take signoff's 30-minute limit, and they stand in signoff/pending. The attempts at a starter that re-arms above that state are in doc/notes/partial_state.md.
+- The reference can also rest in a partial state after a short en pulse, the starter's re-arm threshold is set by the NMOS-to-PMOS skew rather than by design, and supply dips with a fast return drive VREF up to 23 % high when hot. No row holds these yet.
 - Targets above the limits that are missed: the 65 degree phase margin at fast_hot (63.8 deg), the 45 dB rejection at slow_cold (43.6 dB), the 1.0 % spread (1.36 %), and the 0.1 uA target of the starter's current after release (0.094 to 0.139 uA). doc/notes/loop_margins.md, doc/notes/drift_mismatch.md and doc/notes/starter.md record the attempts.
 - The starter's release over the 30 mismatch samples was not run for the present starter.
 
@@ -73,7 +74,7 @@ The tests (the measurement code, the judgement of settled points, the model benc
 
     make test
 
-`make signoff` runs the three sign-off configurations, as CI does in `.ci/run`, and `make datasheet` then draws doc/plots/ from that run. `.ci/run` ends with the wall and CPU time of each configuration and the wall time of every testbench run (doc/run_times.py). `make logic` runs the trim register's testbench and reset test in Icarus, `make flow` the register's OpenROAD flow (about a minute), `make layout` writes build/layout/sbgr_core.gds, `make layout-png` the layout plot, `make skew` the crossed corners of signoff/sbgr_skew.toml followed by doc/crossings.md from that run's table, and `make mismatch-groups` the mismatch decomposition.
+`make signoff` runs the three sign-off configurations, as CI does in `.ci/run`, and `make datasheet` then draws doc/plots/ from that run. `.ci/run` ends with the wall and CPU time of each configuration and the wall time of every testbench run (doc/run_times.py). `make logic` runs the trim register's testbench and reset test in Icarus, `make flow` the register's OpenROAD flow (about a minute), `make layout` writes build/layout/sbgr_core.gds, `make layout-png` the layout plot, `make skew` the crossed corners of signoff/sbgr_skew.toml followed by doc/crossings.md from that run's table, `make mismatch-groups` the mismatch decomposition, `make start-long` the start-up sweeps of signoff/long/sbgr_start_long.toml that CI does not run, and `make en-mismatch` the en start over the 30 mismatch samples at slow_cold.
 
 The model (model/sbgr_model.sv) takes its parameters from a file named by `+sbgr_params=FILE`. The model testbench of the sign-off writes one for each corner as build/signoff/sbgr/spec/model/CORNER/params.txt. Its ports and parameters are listed in the datasheet.
 
