@@ -133,7 +133,7 @@ The plan was worked through case by case before design, again after a second rea
      - The starter compares replicas of a core source, each into its own rppd resistor, against a quarter of vdd from four matched PMOS diodes in their own wells. It has no vref port, so no capacitor on vref can delay it, and the skew of its threshold devices no longer moves the release (doc/notes/starter.md).
      - start_release and start_idd_on in signoff/sbgr_skew.toml at sf and fs; start_release at every corner of signoff/sbgr.toml
    * - L7
-     - After the release the loop rests at VREF 0.12 to 0.16 V (slow_cold over mismatch; ff with wcs passives, -40 C, 1.32 V), below the starter's re-arm near zero current.
+     - At each re-arm the comparator's fast load pulls it back to release within 20 ns, so the starter lets go near zero current and the loop rests.
      - Breaks startup_time
      - Open; attempts in doc/notes/partial_state.md.
      - signoff/long/sbgr_start_long.toml (make start-long), pending
