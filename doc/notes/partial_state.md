@@ -45,7 +45,7 @@ The hand runs below use the run folders of the slow_cold start-up run above (the
 
 | change to the landed starter | start-up | Newton's point | kept |
 |---|---|---|---|
-| reference held at a quarter of vdd on capacitors after the release, kept at vss for a blank after each release and back at vss after a window of tens of us set by a timer of three 0.15/100 um hv PMOS in series, mode switched at the release | every one of samples 1, 4, 5, 21, 23, 26 and 27 stopped with a timestep too small on a core npn at 14 to 18 us; the timer's hv gates load drive. With those gates on vss instead, sample 4 started in 19.3 us and sample 1 crawled before 24 us | running point at all 5 temperatures tried (-40, -10, 20, 50, 85 C) with the gates on drive; with them on vss and a weaker fast load, at 1 of 5 | no |
+| reference held at a quarter of vdd on capacitors after the release, kept at vss for a blank after each release and back at vss after a window of tens of us set by a timer of three 0.15/100 um hv PMOS in series, mode switched at the release | every one of samples 1, 4, 5, 21, 23, 26 and 27 stopped with a timestep too small on a core npn at 14 to 18 us; the timer's hv gates load drive. With those gates on vss instead, sample 4 started in 19.3 us and sample 1 crawled from about 24 us on | running point at all 5 temperatures tried (-40, -10, 20, 50, 85 C) with the gates on drive; with them on vss and a weaker fast load, at 1 of 5 | no |
 | fast load 0.15/20 um | samples 4, 5, 21, 23, 26, 27: 16.4, 19.5, 14.7, 16.0, 21.5, 16.2 us, 5 or 6 state changes each; ff/wcs cold high at pins 0000, 1000, 1111: 16.0, 16.3, 16.7 us | running point at 3 of 14 temperatures; at the others it failed or converged on states at VREF 0.026 to 0.29 V (and 0.628 V at -10 C) with the comparator's internal nodes outside the supply | no |
 | gain device 0.6 um wide instead of 0.15 um | samples 4, 21, 23: 18.4, 20.2, 17.2 us (the runs of samples 5 and 26 ended without output, cause not read); ff/wcs cold high 46.3 to 49.6 us | running point at all 7 temperatures tried (-40 to 85 C in 20 C steps) | no |
 | fast load's gate through 0.25 MOhm of rppd and a 16 by 16 um cap_cmim | samples 4, 5, 26: 17.9, 20.3, 36.7 us; ff/wcs cold high, pins 0000: 17.9 us | running point at 5 of 7 | no |
