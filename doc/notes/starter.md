@@ -63,7 +63,7 @@ The release spans 0.403 to 0.516 V against the window of 0.37 to 0.545 V, 33 mV 
 | the fast replica switched off at the release and sensed directly by the comparator | the comparator then compared a collapsing node with a reference clamped to vss, and toggled | the comparator input is selected between the fast and slow replicas, each with its own resistor |
 | the injector cut at the trip point left the core current 15 to 35 % past it at the fast corners | the comparator's delay of a few hundred ns at tens of nA | the injection fades on a low-gain pair before the trip, and the comparator's tail and second-stage load are stronger while injecting |
 | release at 0.383 V at slow_cold, -40 C, 1.08 V with the fast replica at 0.96 MOhm | the release fraction follows vdd, so the low supply sets the lower edge | the fast replica is 0.90 MOhm, which centres the release in the window |
-| the loop rests after the release at VREF 0.12 to 0.16 V: at slow_cold over mismatch some samples do not start within 50 us, and ff with wcs passives at -40 C, 1.32 V takes 50.6 to 53.8 us | the comparator's fast load turns on at each re-arm and pulls it back to release within 20 ns, so the starter lets go near zero current | open (doc/notes/partial_state.md) |
+| the loop rests after the release at VREF 0.12 to 0.16 V: at slow_cold over mismatch some samples do not start within 50 us, and ff with wcs passives at -40 C, 1.32 V takes 50.6 to 53.8 us | the comparator's fast load undoes each re-arm (doc/notes/partial_state.md) | open |
 
 ## Not run
 
