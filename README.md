@@ -27,7 +27,7 @@ Every figure below comes from the `.ci/run` of commit 55c9339 on a clean clone b
 | line regulation, 1.08 to 1.32 V, at -40 and 85 C | at most 2 mV | 0.34 to 0.70 mV | fast_hot at 85 C |
 | supply rejection at 10 kHz | at least 34 dB | 43.6 to 46.9 dB | slow_cold |
 | loop phase margin | at least 55 deg | 63.8 to 80.8 deg | fast_hot |
-| start-up from a 10 us ramp, code 0 | at most 50 us | 12.5 to 27.1 us | slow_cold at -40 C |
+| start-up from a 10 us ramp, code 0, without mismatch | at most 50 us | 12.5 to 27.1 us | slow_cold at -40 C |
 | VREF after start-up | 0.582 to 0.618 V | 0.5990 to 0.6049 V | slow_cold at 85 C |
 
 Wake-up rows of the project's own, at -40 and 85 C with pins 0000 and 1111, from the same run. The crossed corners are those of signoff/sbgr_skew.toml (doc/crossings.md):
@@ -57,7 +57,7 @@ Every row of the three configurations that CI runs is met in the run named above
 Open, with their reasons:
 
 - `.ci/run` took 32.3 minutes and 13,498 CPU seconds on 8 cores in the idle-machine run of e391508, against the aim of 30 minutes (25 minutes as target) and 12,000 s, and 56.5 minutes and 23,062 CPU seconds in the idle-machine run of 6e30932, with the same circuits and testbenches, for a reason not found. Most of the time is the starter's switching during every power-up (doc/notes/ci_time.md).
-- The start-up from a ramp can rest in a partial state: at slow_cold over the 30 mismatch samples, pins 1000, four samples had not settled when signoff's 30-minute limit stopped them, and with ff transistors and wcs passives at -40 C and 1.32 V the start takes 50.6 to 53.8 us (limit 50 us). These cases are rows of signoff/long/sbgr_start_long.toml (`make start-long`), which CI does not run because its resting samples alone would take signoff's 30-minute limit, and they stand in signoff/pending. The cause, the attempts at mending it and why none is landed yet are in doc/notes/partial_state.md.
+- The start-up from a ramp can rest in a partial state: at slow_cold over the 30 mismatch samples, pins 1000, four samples had not settled when signoff's 30-minute limit stopped them, and when en rises on a settled supply over the same 30 samples (the en start that `make en-mismatch` runs) samples 4 and 5 had not started either when that limit stopped them; with ff transistors and wcs passives at -40 C and 1.32 V the start takes 50.6 to 53.8 us (limit 50 us). These cases are rows of signoff/long/sbgr_start_long.toml (`make start-long`), which CI does not run because its resting samples alone would take signoff's 30-minute limit, and they stand in signoff/pending. The cause, the attempts at mending it and why none is landed yet are in doc/notes/partial_state.md.
 - The reference can also rest in a partial state after a short en pulse, the starter's re-arm threshold is set by the NMOS-to-PMOS skew rather than by design, and supply dips with a fast return drive VREF up to 23 % high when hot. No row holds these yet.
 - Targets above the limits that are missed: the 65 degree phase margin at fast_hot (63.8 deg), the 45 dB rejection at slow_cold (43.6 dB), the 1.0 % spread (1.36 %), and the 0.1 uA target of the starter's current after release (0.094 to 0.139 uA). doc/notes/loop_margins.md, doc/notes/drift_mismatch.md and doc/notes/starter.md record the attempts.
 - The starter's release over the 30 mismatch samples was not run for the present starter.

@@ -69,10 +69,10 @@ The figures come from the `.ci/run` of commit 55c9339 on a clean clone, in which
 | supply rejection | 100 kHz, 300 kHz, 1 MHz | | 29.3, 29.5, 31.5 | | dB | | transistors |
 | loop phase margin | | 63.8 | 69.3 | 80.8 | deg | at least 55 | transistors |
 | loop unity-gain frequency | | 58.7 | 63.9 | 75.3 | kHz | | transistors |
-| start-up time | 10 us ramp, from vdd at 1.08 V to VREF within 1 %, at -40 and 85 C | 12.5 | 16.9 to 18.2 | 27.1 | us | at most 50 | transistors |
+| start-up time | 10 us ramp, from vdd at 1.08 V to VREF within 1 %, at -40 and 85 C, without mismatch; the cases that fail are in Start-up and power-down | 12.5 | 16.9 to 18.2 | 27.1 | us | at most 50 | transistors |
 | VREF peak above its final value | 10 us ramp and en step, pins 0000 and 1111, at -40 and 85 C, and at the five crossed corners | 0.27 | | 4.62 | % | at most 10 | transistors |
 | IBIAS peak | as above | 0.96 | | 1.34 | uA | at most 2.0 | transistors |
-| start time from en | settled supply, codes -8 and +7, at -40 and 85 C | 12.5 | 16.1 to 20.6 | 25.7 | us | at most 50 | transistors |
+| start time from en | settled supply, codes -8 and +7, at -40 and 85 C, without mismatch; the cases that fail are in Start-up and power-down | 12.5 | 16.1 to 20.6 | 25.7 | us | at most 50 | transistors |
 | starter release | VREF of the core when the injector lets go, at -40 and 85 C, 1.08 and 1.32 V | 0.403 | 0.407 to 0.508 | 0.516 | V | 0.37 to 0.545 | transistors |
 | starter current after release | at VREF = 0.6 V | 0.094 | 0.105 to 0.123 | 0.139 | uA | at most 0.2 | transistors |
 | injector current | gate net held, core nearly off, -40 C, 1.08 V | 1.56 | 1.81 | 2.09 | uA | at least 0.5 | transistors |
@@ -112,7 +112,7 @@ R2 is 125 units at code 0, with 117 fixed from vref to s3 and segments of 8, 4, 
 
 ## Start-up and power-down
 
-With en high, the reference starts from a supply ramp. The starter replicates the core current with copies of a core source into rppd resistors and compares it with a quarter of vdd from four matched PMOS diodes. Below the trip point it sinks current from the gate node of the PMOS sources, fading as the current approaches the trip point, and holds the amplifier's o1 on a replica of the output stage, so the output device already carries its running current when the starter lets go. About 1 us after the release the amplifier takes over. The release lies at about 0.38 x vdd expressed as VREF at code 0. After the release the starter draws about 0.1 uA. Raising en on a settled supply starts the reference in the same way, and with en low every branch is off.
+With en high, the reference starts from a supply ramp. The starter replicates the core current with copies of a core source into rppd resistors and compares it with a quarter of vdd from four matched PMOS diodes. Below the trip point it sinks current from the gate node of the PMOS sources, fading as the current approaches the trip point, and holds the amplifier's o1 on a replica of the output stage, so the output device already carries its running current when the starter lets go. About 1 us after the release the amplifier takes over. The release lies at about 0.38 x vdd expressed as VREF at code 0. After the release the starter draws about 0.1 uA. Raising en on a settled supply starts the reference in the same way, and with en low every branch is off. At slow_cold over mismatch (pins 1000, -40 C, core extracted) the reference can rest in a partial state after the starter lets go and does not start: after the supply ramp 4 of 30 samples had not started when signoff's 30-minute limit stopped their runs, and after en rises on a settled supply samples 4 and 5 of the same 30 had not started when that limit stopped theirs (the runs of four more samples were stopped unfinished). With ff transistors and wcs passives at -40 C and 1.32 V the start-up takes 50.6 to 53.8 us at pins 0000, 1000 and 1111, above the specification's 50 us. These runs are recorded in doc/notes/partial_state.md and stand in the README's Open items.
 
 A wake-up from the 10 us supply ramp or from en on a settled supply, with 2 pF and one MOS gate on vref and without mismatch, takes VREF to at most 4.7 % above its final value and IBIAS to at most 1.35 uA at every sign-off corner and crossed corner at -40 and 85 C with pins 0000 and 1111 (the `.ci/run` of commit 55c9339, core extracted), while with less capacitance on vref, or with mismatch, the peak rises above 4.7 % at fast_hot (after the ramp at 85 C, 5.95 % at pins 0000 with the gate alone on vref, and up to 4.82 % over 10 mismatch samples at pins 1000 with 2 pF, in hand runs of the start-up testbench with the core extracted). The wake-up plot shows VREF and IBIAS after the supply ramp at slow_cold, -40 C and fast_hot, 85 C, pins 0000 and 1111. In hand runs at slow_cold and -40 C the starter re-armed once after its first release before the loop held (doc/notes/wake_up.md).
 
