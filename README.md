@@ -56,7 +56,7 @@ Every row of the three configurations that CI runs is met in the run named above
 
 Open, with their reasons:
 
-- `.ci/run` took 32.3 minutes and 13,498 CPU seconds on 8 cores in the idle-machine run of e391508, against the aim of 30 minutes (25 minutes as target) and 12,000 s, and 56.5 minutes and 23,062 CPU seconds in the idle-machine run of 6e30932, with the same circuits and testbenches, for a reason not found. Most of the time is the starter's switching during every power-up (doc/notes/ci_time.md).
+- `.ci/run` took 40.8 minutes and 17,173 CPU seconds on 8 cores in the idle-machine run of b6cae3f, against the aim of 30 minutes (25 minutes as target) and 12,000 s; idle-machine runs of the same circuits and testbenches have taken 32.3 to 56.5 minutes, for a reason not found. Most of the time is the starter's switching during every power-up (doc/notes/ci_time.md).
 - The start-up from a ramp can rest in a partial state: at slow_cold over the 30 mismatch samples, pins 1000, four samples had not settled when signoff's 30-minute limit stopped them, and when en rises on a settled supply over the same 30 samples (the en start that `make en-mismatch` runs) samples 4 and 5 had not started either when that limit stopped them; with ff transistors and wcs passives at -40 C and 1.32 V the start takes 50.6 to 53.8 us (limit 50 us). These cases are rows of signoff/long/sbgr_start_long.toml (`make start-long`), which CI does not run because its resting samples alone would take signoff's 30-minute limit, and they stand in signoff/pending. The cause, the attempts at mending it and why none is landed yet are in doc/notes/partial_state.md.
 - The reference can also rest in a partial state after a short en pulse, the starter's re-arm threshold is set by the NMOS-to-PMOS skew rather than by design, and supply dips with a fast return drive VREF up to 23 % high when hot. No row holds these yet.
 - Targets above the limits that are missed: the 65 degree phase margin at fast_hot (63.8 deg), the 45 dB rejection at slow_cold (43.6 dB), the 1.0 % spread (1.36 %), and the 0.1 uA target of the starter's current after release (0.094 to 0.139 uA). doc/notes/loop_margins.md, doc/notes/drift_mismatch.md and doc/notes/starter.md record the attempts.

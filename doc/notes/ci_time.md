@@ -138,4 +138,4 @@ The largest change of a figure is the drift of mismatch sample 5, 17.58 ppm/C be
 
 The run on the idle machine took 32.3 minutes and 13,498 CPU seconds, against 30 minutes (target 25) and 12,000 s. Nearly all of the rest is power-ups: about 8,000 Newton iterations each, whatever the step limit, because the starter's comparator switches many times during the ramp and at its release. The start-up, en-start, release-window, start_offset and loop testbenches and every fallback of drift, op and model pay it, about 170 times in a run. A starter whose decisions are final, with hysteresis, removes that switching, and the time of CI is to be measured again once it is built.
 
-The `.ci/run` of 6e30932, on a clean clone with an empty HOME on an otherwise idle machine, with the same circuits, testbenches and rows as e391508, ended with every configuration at SIGNOFF PASS in 3,389 s and 23,062 CPU seconds (signoff/sbgr.toml 3,223 s, signoff/sbgr_skew.toml 942 s, signoff/sbgr_core.toml 393 s; drift 7,898 s of testbench wall time against 4,735 s). The cause of the 1.7 times higher CPU time for the same work was not found.
+The `.ci/run` of 6e30932, on a clean clone with an empty HOME on an otherwise idle machine, with the same circuits, testbenches and rows as e391508, ended with every configuration at SIGNOFF PASS in 3,389 s and 23,062 CPU seconds (signoff/sbgr.toml 3,223 s, signoff/sbgr_skew.toml 942 s, signoff/sbgr_core.toml 393 s; drift 7,898 s of testbench wall time against 4,735 s). The `.ci/run` of b6cae3f, which changed documents alone, in the same way took 2,450 s and 17,173 CPU seconds (2,335, 852 and 372 s; drift 5,915 s). The cause of this spread, up to 1.7 times the CPU time for the same work, was not found.
